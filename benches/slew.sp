@@ -1,0 +1,42 @@
+OTA follower: rising and falling slew rate into 10 pF
+
+vdda vdda 0 {vdd}
+vddc vddc 0 {vddc}
+
+* bench current with its source impedance
+ibench 0 ibias dc 10u
+rbench ibias 0 10meg
+cbench ibias 0 5p
+
+* power-down held low through the driver impedance
+vpd pds 0 0
+rpd pds pd 2k
+cpd pd 0 50f
+vpdb pdbs 0 {vdd}
+rpdb pdbs pdb 2k
+cpdb pdb 0 50f
+
+xbias ibias vbp ok pd pdb vdda vddc 0 beryl_bias
+xota inp out out vbp pd pdb vdda 0 beryl_ota
+
+* 0.15 to 1.6 V and back, 10 ns edges, 1 kohm source
+vin ins 0 pulse(0.15 1.6 1u 10n 10n 4u 20u)
+rin ins inp 1k
+cload out 0 10p
+
+.control
+set num_threads=1
+save v(out)
+tran 2n 9u 0 5n
+
+* 10 and 90 % of the 1.45 V step
+meas tran t10r when v(out)=0.295 rise=1
+meas tran t90r when v(out)=1.455 rise=1
+meas tran t90f when v(out)=1.455 fall=1
+meas tran t10f when v(out)=0.295 fall=1
+let sr_up_vus = 1.16 / (t90r - t10r) / 1e6
+let sr_dn_vus = 1.16 / (t10f - t90f) / 1e6
+echo sr_up_vus = $&sr_up_vus
+echo sr_dn_vus = $&sr_dn_vus
+.endc
+.end

@@ -1,0 +1,80 @@
+# Design failures
+
+## beryl_sw: shunt closed together with the gates at a break
+The first shunt-gate NOR had a pull-up as strong as the gate drivers, so the shunt gate rose
+within 0.02 ns of the tg current ending (sw, tt), with the outer tg barely open. The NOR's
+series PMOS pair was made weak (0.5/10 um), and the shunt now closes 10 to 16 ns after the
+tgs open at every corner and crossing run.
+
+## beryl_sw: make delay short of its target
+With 0.5 pF on the 100 kohm rppd the tgs conducted 35 ns after a make at tt, below the
+40-60 ns aimed for. The cap_cmim was raised to 22 x 22 um (0.73 pF): 50 ns at tt, 43 ns at
+fast_hot, 60 ns at slow_cold.
+
+## beryl_sw: current drawn from an input below vss
+With a at -0.3 V through 1 kohm the outer NMOS (gate at vss) conducts in weak inversion and
+draws 350 nA from vss through the shunt into the input at fast_hot (4.5 nA at tt). The bus
+sees 0.09 nA, so the selected channel is undisturbed. Three attempts are recorded:
+1. Outer NMOS length 0.6 to 2 um (sw_neg block bench, fast_hot): 349 to 338 nA.
+2. Width and length survey of the outer NMOS alone (hand run, ff, 105 C, terminal at -0.3 V,
+   gate at 0 V): 10/0.6 um 352 nA, 10/3 um 291 nA, 2/0.6 um 94 nA, 1/2 um 34 nA. The last is
+   far above the 3 kohm on-resistance budget and still over 10 nA.
+3. The same device with its gate at -0.3 V: 1.8 nA. The current is channel current at
+   Vgs = +0.3 V, so only a gate pulled to min(vss, a) removes it. That needs a driver whose
+   pull-down follows a negative input without slowing the break, which is not built.
+Open: the row neg_input_current stays pending at fast_hot with its best figure.
+
+## sw bench: supply parameter not seen in .control
+`{vdd}` inside .control and in `alter` lists is not substituted and the first run's measures
+failed. The bench exports it with `.csparam vsupply = {vdd}` and uses `$&vsupply`.
+
+## dec bench: vector slices of a named output
+The first dec bench wrote `b_$nm[i0,i1]` to slice the sampled output. ngspice reads `$nm[...]`
+as an index into the variable, so every slice failed and t_dec_ns printed 0 with no error.
+Fixed by copying each output into a plain vector (`let bb = v($nm) gt ha`) before slicing.
+
+## dec bench: 45 s transient
+With `tran 0.2n 6.4u` the time step was capped at 0.2 ns over the whole 64-step run, which took
+45 s at tt. A 5 ns maximum step (`tran 0.2n 6.4u 0 5n`) keeps the 0.2 ns grid for `linearize`
+and the same results (dec_errors 0, t_dec_ns 2.6) in 14 s.
+
+## macro: operating point of the whole macro does not converge
+The first macro benches (inl as DC sweeps, settle, supply, noise) stopped in the operating
+point: gmin and source stepping failed with NaN on every node, and the transient operating
+point then failed with 'timestep too small'. Each block alone converged, and which whole-macro
+case failed changed with unrelated details (an input at 0.2 V instead of 0.5 V, two switches
+instead of nine), so no one device is at fault; the kit's OSDI devices have no voltage limiting.
+Fix: transient benches start from 0 V with the supplies ramped in 1 us (uic) and measure after
+the macro has powered up; inl became a slow triangle on each channel whose rising and falling
+halves are averaged (benches/inl_fit.py); .noise and .ac run through benches/guided_op.py,
+which powers the circuit up in a transient and gives its node voltages to the operating point
+as .nodeset lines. rshunt = 1e12 (1 Tohm from each node) stays in the options.
+
+## macro: time step collapse at a switch edge
+top and inl stopped with 'timestep too small' at the park switch's shunt-gate node 2.5 ns after
+en rose, in the second or third channel. The series node of the shunt gate's weak pull-up and
+two other inner nodes of beryl_sw had no capacitance. Each now carries a 2 fF wire estimate,
+and both runs complete.
+
+## vddc_loss: time step collapse as vddc falls
+With vddc falling to 0 V in 1 us the run stopped at 15.404 us, vddc near 0.71 V, at every
+solver setting tried (reltol, KLU, trap); a 1.1 us fall passed. The bench keeps the 1 us fall
+and limits the step to 5 ns, which passes.
+
+## beryl_ota: output NMOS below the rated length
+The sizing run gave the output NMOS 0.526 um, rounded to 0.55 um. Its drain swings with out and
+its gate is pulled to vss in power-down, so it takes the 0.6 um rating length; with 0.6 um the
+loop bench at tt gives 82.4 and 67.9 degrees at 10 and 30 pF (was 82.8 and 68.7).
+
+## sizing: phase margin short at fast_hot, offset from a short pair
+Two sizing runs before the recorded one were not used: one with a 62 degree floor gave 58.0
+degrees at fast_hot with 30 pF; one with the pair's length free down to 0.5 um put it at 0.6 um,
+where the kit's length mismatch gave 1.30 mV of pair-only offset sigma. The floor was raised
+to 66 degrees and the pair's length bound to 1 um (doc/sizing.md).
+
+## beryl_ls: latches at mid-supply when vdda rises without vddc
+vddc_loss's second case (vdda ramped up with vddc held at 0 V) drew 210 uA from vdda at tt,
+with pd correctly at vdda. With no input pull-down on, each level shifter's cross-coupled PMOS
+left both latch nodes part-way up, and the output inverters and decoder gates conducted. Weak
+cross-coupled NMOS keepers (0.3/2 um) make each latch regenerate to the rails as vdda rises:
+5.6 nA at tt, and the shifter's delays stay at 1.1 and 3.6 ns.
