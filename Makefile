@@ -20,7 +20,10 @@ netlists:
 test: netlists
 	$(PYTHON) -m pytest -q tests
 
+# prints the list of what is not met or not built yet, then runs the sign-off
 signoff: netlists
+	@echo "signoff/pending: not met or not built yet"
+	@sed 's/^/  /' signoff/pending
 	signoff run $(CONFIG)
 
 check: test signoff

@@ -64,7 +64,8 @@ otherwise.
      - The whole-circuit run could not fit in CI at the planned ramp rate.
      - serious
      - 34 us ramps with 1.5 mV allotted to lag; long records go to the model.
-     - Bench top prints its lag term: 1.68 mV at tt, inside the 5 mV row with the rest.
+     - Bench top prints its lag term: 1.68 mV at tt, inside the 5 mV row with the rest. One
+       top run takes 3 min 52 s of CPU at tt and at slow_cold (``signoff sim ... top``).
    * - DR8
      - Devices with the full supply across their gates exceed the kit's 3.3 V rating at
        3.6 V unless they are long enough.

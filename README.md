@@ -38,11 +38,68 @@ pair saturated with vin at 0.15 V.
 
 ## Results
 
-Schematic simulation with estimated wire loads, from `signoff sim signoff/beryl_tap.toml BENCH
---corner C`; no layout exists yet, so no figure here is extracted. The limits are the
+Schematic simulation with estimated wire loads; no layout exists yet, so no figure here is
+extracted or from the model. The limits are the
 specification's (signoff/beryl_tap.limits.toml).
 
-RESULTS_TABLE
+All figures below come from one run, `make check` through `.ci/run` on a clean clone
+(`signoff run signoff/beryl_tap.toml`, 2026-12-25, verdict SIGNOFF OPEN), and are schematic
+figures: each corner is its worst case over the bench's channels or cases. The rows from
+div_match on are the project's own, for the review's cases (doc/design_review.rst).
+
+| row | limit | tt | slow_cold | fast_hot | unit |
+|---|---|---|---|---|---|
+| inl | at most 2.0 | 2.9e-03 | 3.4e-03 | 5.0e-03 | mV |
+| offset | at most 2.5 | 0.563 (sigma, 30 samples) |  |  | mV |
+| settle | at most 1.5 | 0.413 | 0.466 | 0.378 | us |
+| pm (10 pF / 30 pF) | at least 55 | 82.4 / 67.9 | 86.9 / 73.1 | 76.5 / 61.1 | deg |
+| noise | at most 100 | 16.4 |  |  | uVrms |
+| idd_on | at most 260 | 142 |  |  | uA |
+| idd_pd | at most 1.0 |  |  | 0.027 | uA |
+| function_tt | at most 5.0 | 1.71 |  |  | mV |
+| function | at most 5.0 | 1.71 | 1.78 | 1.87 | mV |
+| wakeup | at most 10 | 1.29 | 1.39 | 1.14 | us |
+| inl_slow_stretch | at most 0.5 |  | 3.4e-03 |  | mV |
+| xtalk_stretch | at most -80 | -189 | -189 | -188 | dB |
+| div_match | at most 0.5 | worst 0.3 of 30 samples |  |  | mV |
+| vddc_loss_idd | at most 1.0 | 5.6e-03 | 5.0e-03 | 0.0271 | uA |
+| vdda_first_idd | at most 1.0 | 5.6e-03 | 4.9e-03 | 0.028 | uA |
+| vddc_loss_off | at most 10 | 0.464 | 0.351 | 0.593 | us |
+| unpowered_move | at most 1.0 | 2.0e-03 | 2.0e-03 | 0.0275 | mV |
+| unpowered_move_open | at most 1.0 | 2.0e-03 | 2.0e-03 | 0.0275 | mV |
+| unpowered_current | at most 10 | 1.0e-04 | 8.0e-06 | 0.184 | nA |
+| neg_input_error | at most 0.1 | 9.2e-05 | 2.8e-04 | 1.4e-05 | mV |
+| neg_input_current | at most 10 | 4.48 | 0.227 | 349 | nA |
+| ok_before_vdda | at most 0.2 | 7.2e-08 | 3.5e-08 | 3.3e-07 | V |
+| ok_without_bias | at most 0.2 | 3.8e-10 | 1.6e-11 | 2.1e-07 | V |
+| late_vdda_function | at most 5.0 | 0.25 | 0.21 | 0.337 | mV |
+| sw_ron | at most 3.0 | 0.891 | 1.53 | 0.8 | kohm |
+| sw_off | at most 20 | 1.17 | 1.29 | 1.17 | ns |
+| sw_bbm | at least 10 | 49.3 | 58.9 | 42.3 | ns |
+| shunt_before_make | at least 5 | 49.7 | 59.4 | 42.7 | ns |
+| shunt_after_break | at least 3 | 13.0 | 14.6 | 13.4 | ns |
+| charge_break | at most 0.1 | 0.0102 | 3.5e-03 | 0.0181 | pC |
+| charge_make | at most 2.0 | 1.62 | 1.64 | 1.6 | pC |
+| break_dip | at most 10 | 3.25 | 1.87 | 4.77 | mV |
+| ls_rise | at most 50 | 1.07 | 1.57 | 0.898 | ns |
+| ls_fall | at most 50 | 3.66 | 4.89 | 3.58 | ns |
+| dec_truth | at most 0 | 0 | 0 | 0 |  |
+| pdls_failsafe | at most 10 | 0.463 | 0.351 | 0.592 | us |
+
+- Not met: neg_input_current at fast_hot (349 nA against 10 nA): an off outer NMOS with its
+  gate at vss conducts once its terminal is 0.3 V below vss; doc/failures.md has three
+  attempts. It is on signoff/pending.
+- Not measured yet, on signoff/pending: model_agree (no behavioural model), ctrl_bench,
+  ctrl_reset, ctrl_route, ctrl_setup, ctrl_hold (no controller).
+- inl, settle, pm and noise are to be judged on the extracted netlist; no layout exists, so
+  these figures are the schematic's.
+- xtalk: the schematic has no coupling capacitance between channels, so -189 dB is the
+  devices' isolation alone; the drawn layout will set the real figure.
+- Printed by benches that no row judges: slew rate 3.24 V/us rising and 3.30 V/us falling
+  (`signoff sim signoff/beryl_tap.toml slew --corner tt`); top prints each channel's lag term
+  (1.68 mV at tt) and the smallest break-before-make gap.
+- One top run takes 3 min 52 s of CPU at tt (`signoff sim ... top --corner tt`). The whole of
+  CI took 488 s on this project's machine (`ci time` printed by .ci/run).
 
 ## Layout of the repository
 
