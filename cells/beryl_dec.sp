@@ -1,6 +1,10 @@
 .subckt beryl_dec s0 s0b s1 s1b s2 s2b en enb tm tmb pd pdb
 + on0 on1 on2 on3 on4 on5 on6 on7 on8 tap1 tap2 tap3 tap4 park vdda vss
 
+* sizes: every gate swings 0 to vdda, so NMOS l = 0.6 um and PMOS l = 0.5 um (DR8); widths
+* stay near the minimum, as each node drives a few gates and one switch driver, and edges of
+* a few ns leave most of the 20 ns sw_off budget to the switch's own driver
+
 * park = not (pdb and en), also the switch-off term of every output
 xpk1 park pdb vdda vdda sg13_hv_pmos w=0.6u l=0.5u
 xpk2 park en vdda vdda sg13_hv_pmos w=0.6u l=0.5u
