@@ -15,6 +15,12 @@ EDGE = 0.002        # us, control and input edges
 PROBES = [f"v(ain{k})" for k in range(8)] + ["v(xdut.t4)"]  # the selected input of each channel
 GATE_THRESHOLD = 0.5  # V on a switch's nmos gates, below any conduction
 
+# top, test mode after the ramps: each tap read with tp_hi = 2.0 V and tp_lo = 0 V
+TAP_PERIOD = 6.0    # us a tap: park to 1.6 V settles in ~1 us
+TAP_UNITS = [3, 13, 22, 32]  # of 40 from tp_lo
+DIVIDER_UNITS = 40
+TAP_WINDOW = (5.0, 5.9)  # us after the tap's en falls, averaged
+
 # inl: a triangle on each channel; the mean of its rising and falling halves cancels the lag
 INL_PERIOD = 43.0   # us a channel
 INL_START = 2.0     # us after en falls
@@ -50,18 +56,37 @@ def input_pwl(k, idle):
             (t0 + RAMP_START + RAMP_LEN, HIGH), (t_end, HIGH), (t_end + EDGE, idle)]
 
 
-def control_pwl(level_of, period=PERIOD):
-    """level_of(k) -> 0/1 for channel k; sel and tm move 100 ns after en falls."""
+def segment_starts(period, taps=False):
+    """Start of each segment: the nine channels, then the four tap readings in test mode."""
+    starts = [channel_start(k, period) for k in range(9)]
+    if taps:
+        starts += [channel_start(9, period) + j * TAP_PERIOD for j in range(len(TAP_UNITS))]
+    return starts
+
+
+def segment_ends(period, taps=False):
+    starts = segment_starts(period, taps)
+    return starts[1:] + [starts[-1] + (TAP_PERIOD if taps else period)]
+
+
+def control_pwl(level_of, starts):
+    """level_of(k) -> 0/1 for segment k; sel and tm move 100 ns after en falls."""
     points = [(0, level(level_of(0)))]
-    for k in range(9):
-        t = channel_start(k, period) + 0.1
+    for k, start in enumerate(starts):
+        t = start + 0.1
         points += [(t, level(level_of(k - 1) if k else level_of(0))),
                    (t + EDGE, level(level_of(k)))]
     return points
 
 
 def sel_bit(bit):
-    return lambda k: 1 if k == 8 and bit < 2 else (0 if k == 8 else (k >> bit) & 1)
+    """Channel k's select bit; ch8 reads tap 4, segments 9 to 12 read taps 1 to 4."""
+    def of(k):
+        if k < 8:
+            return (k >> bit) & 1
+        tap = 3 if k == 8 else k - 9
+        return (tap >> bit) & 1 if bit < 2 else 0
+    return of
 
 
 def bbm_measures():
@@ -84,21 +109,44 @@ def bbm_measures():
     return lines
 
 
-def en_pwl(period):
+def en_pwl(period, taps=False):
     points = [(0, 0)]
-    for k in range(9):
-        t0 = channel_start(k, period)
-        points += [(t0, 0), (t0 + 0.2, 0), (t0 + 0.2 + EDGE, "{vddc}"),
-                   (t0 + period - EDGE, "{vddc}")]
+    for start, end in zip(segment_starts(period, taps), segment_ends(period, taps)):
+        points += [(start, 0), (start + 0.2, 0), (start + 0.2 + EDGE, "{vddc}"),
+                   (end - EDGE, "{vddc}")]
     return points
 
 
-def controls(period):
+def controls(period, taps=False):
+    starts = segment_starts(period, taps)
     lines = []
     for bit in range(3):
-        lines += pwl(f"vsel{bit}", f"sel{bit}_s 0", control_pwl(sel_bit(bit), period))
-    lines += pwl("vtm", "tm_s 0", control_pwl(lambda k: 1 if k == 8 else 0, period))
-    lines += pwl("ven", "en_s 0", en_pwl(period))
+        lines += pwl(f"vsel{bit}", f"sel{bit}_s 0", control_pwl(sel_bit(bit), starts))
+    lines += pwl("vtm", "tm_s 0", control_pwl(lambda k: 1 if k >= 8 else 0, starts))
+    lines += pwl("ven", "en_s 0", en_pwl(period, taps))
+    return lines
+
+
+def tap_measures():
+    """Each tap's reading against tp_lo + (tp_hi - tp_lo) k / 40 at the macro's pins."""
+    lines = ["* taps in test mode", "let tap_worst = 0"]
+    for j, units in enumerate(TAP_UNITS):
+        start = segment_starts(PERIOD, taps=True)[9 + j]
+        a, b = start + TAP_WINDOW[0], start + TAP_WINDOW[1]
+        span = f"from={a:.4f}u to={b:.4f}u"
+        tag = f"tap{j + 1}"
+        lines += [f"meas tran {tag}_out avg v(out) {span}",
+                  f"meas tran {tag}_hi avg v(tp_hi) {span}",
+                  f"meas tran {tag}_lo avg v(tp_lo) {span}",
+                  f"let {tag}_ideal = {tag}_lo + ({tag}_hi - {tag}_lo) * {units} / {DIVIDER_UNITS}",
+                  f"let {tag}_err = ({tag}_out - {tag}_ideal) * 1000",
+                  f"let {tag}_v = {tag}_out",
+                  f"echo {tag}_v = $&{tag}_v",
+                  f"echo {tag}_hi_v = $&{tag}_hi",
+                  f"echo {tag}_lo_v = $&{tag}_lo",
+                  f"echo {tag}_err_mv = $&{tag}_err",
+                  f"if abs({tag}_err) > tap_worst", f"  let tap_worst = abs({tag}_err)", "end"]
+    lines.append("echo tap_err_mv = $&tap_worst")
     return lines
 
 
@@ -142,15 +190,15 @@ def deck():
     tphi = [(p[0], round(p[1] / TAP4_SHARE, 5)) for p in input_pwl(8, 2.0 * TAP4_SHARE)]
     out += pwl("vtphi", "tp_hi_s 0", tphi)
     out.append("vtplo tp_lo_s 0 dc 0")
-    out += controls(PERIOD)
+    out += controls(PERIOD, taps=True)
     out.append("vpd pd_s 0 dc 0")
     out.append("")
     probes = PROBES
     gates = [f"v(xdut.xmux.xsw{k}.gn)" for k in range(9)] + ["v(xdut.xmux.xpark.gn)"]
-    out.append(".save v(out) " + " ".join(probes))
+    out.append(".save v(out) v(tp_hi) v(tp_lo) v(xdut.xmux.tapbus) " + " ".join(probes))
     out.append(".save " + " ".join(gates))
     out += [".control", "set num_threads=1",
-            f"tran 20n {channel_start(9):.1f}u 0 100n uic",
+            f"tran 20n {segment_ends(PERIOD, taps=True)[-1]:.1f}u 0 100n uic",
             "let worst = 0", "let lag = 0"]
     slope = (HIGH - LOW) / RAMP_LEN  # V/us
     mid = (HIGH + LOW) / 2
@@ -168,6 +216,12 @@ def deck():
                 f"if err_ch{k} > worst", f"  let worst = err_ch{k}", "end",
                 f"if lag_ch{k} > lag", f"  let lag = lag_ch{k}", "end"]
     out += bbm_measures()
+    out += tap_measures()
+    out += ["* tap bus while tm = 0",
+            f"meas tran tapbus_max max v(xdut.xmux.tapbus) from={POWER_UP + 1:.4f}u "
+            f"to={channel_start(8):.4f}u",
+            "let tapbus_max_mv = tapbus_max * 1000",
+            "echo tapbus_max_mv = $&tapbus_max_mv"]
     out += ["echo err_mv = $&worst", "echo lag_mv = $&lag", "echo bbm_min_ns = $&gap",
             ".endc", ".end"]
     return "\n".join(out) + "\n"

@@ -23,18 +23,24 @@ class SweepError(Exception):
     pass
 
 
-def read_ramp(path):
-    """time, inputs (one column a channel) and out from the bench's wrdata file."""
+def load_table(path, columns):
+    """A wrdata table with the given number of columns, every value finite."""
     if not path.is_file():
         raise SweepError(f"{path.name}: missing")
     try:
         data = np.loadtxt(path, ndmin=2)
     except ValueError as err:
         raise SweepError(f"{path.name}: unreadable ({err})") from err
-    if data.shape[1] != COLUMNS:
-        raise SweepError(f"{path.name}: expected {COLUMNS} columns, got {data.shape[1]}")
+    if data.shape[1] != columns:
+        raise SweepError(f"{path.name}: expected {columns} columns, got {data.shape[1]}")
     if not np.all(np.isfinite(data)):
         raise SweepError(f"{path.name}: non-finite values")
+    return data
+
+
+def read_ramp(path):
+    """time, inputs (one column a channel) and out from the bench's wrdata file."""
+    data = load_table(path, COLUMNS)
     return data[:, 0], data[:, 1:1 + CHANNELS], data[:, -1]
 
 
@@ -92,9 +98,14 @@ def main(folder):
     print(f"inl_mv = {worst:.5f}")
 
 
-if __name__ == "__main__":
+def run_in_signoff_dir(main, name):
+    """main(folder) on the run's folder; a bad record is an error line and exit 1."""
     try:
         main(Path(os.environ.get("SIGNOFF_DIR", ".")))
     except SweepError as err:
-        print(f"inl_fit: {err}", file=sys.stderr)
+        print(f"{name}: {err}", file=sys.stderr)
         sys.exit(1)
+
+
+if __name__ == "__main__":
+    run_in_signoff_dir(main, "inl_fit")

@@ -16,8 +16,8 @@ vpdb pdbs 0 {vdd}
 rpdb pdbs pdb 2k
 cpdb pdb 0 50f
 
-xbias ibias vbp ok pd pdb vdda vddc 0 beryl_bias
-xota inp out out vbp pd pdb vdda 0 beryl_ota
+xbias ibias vbp sense ok pd pdb vdda vddc 0 beryl_bias
+xota inp out out vbp sense pd pdb vdda 0 beryl_ota
 
 vin ins 0 dc 0.9
 rin ins inp 1k

@@ -1,8 +1,10 @@
-BerylTap power sequence: vdda 50 us after vddc, and no bench current
+BerylTap power sequence: vdda 50 us after vddc, no bench current, a slow vdda ramp
 
 * case 1 (ibench = 10 uA): ok must stay low until vdda is up, then the path works
 * case 2 (ibench = 0): ok must stay low with both supplies up
-vvdda vdda_s 0 pwl(0 0 50u 0 51u {vdd})
+* case 3 (vdda ramped in 100 us): out must follow ain0 = 1.6 V by the time ok rises
+.param tramp=1u
+vvdda vdda_s 0 pwl(0 0 50u 0 {50u + tramp} {vdd})
 rvdda vdda_s vdda 0.5
 vvddc vddc_s 0 pwl(0 0 1u {vddc})
 rvddc vddc_s vddc 1
@@ -47,8 +49,29 @@ echo late_err_mv = $&err
 
 alterparam ibench = 0
 reset
-tran 20n 80u 0 100n uic uic
+tran 20n 80u 0 100n uic
 meas tran ok_nobias max v(ok) from=55u to=80u
 echo ok_nobias_v = $&ok_nobias
+
+* slow ramp: error at the instant ok rises
+alterparam ibench = 10u
+alterparam tramp = 100u
+reset
+let tslow = 0
+tran 20n 170u 0 100n uic
+meas tran vc2 find v(vddc) at=40u
+let thr2 = 0.5 * vc2
+meas tran tslow when v(ok)=$&thr2 rise=1 from=50u
+if tslow > 50u
+  meas tran vo_ok find v(out) at=$&tslow
+  meas tran vi_ok find v(ain0) at=$&tslow
+  let ok_err = abs(vo_ok - vi_ok) * 1000
+  let t_ramp_ok = (tslow - 50u) * 1e6
+  echo t_ramp_ok_us = $&t_ramp_ok
+  echo ok_rise_err_mv = $&ok_err
+else
+  echo powerseq: ok never rose on the slow vdda ramp
+  quit 1
+end
 .endc
 .end

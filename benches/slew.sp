@@ -16,8 +16,8 @@ vpdb pdbs 0 {vdd}
 rpdb pdbs pdb 2k
 cpdb pdb 0 50f
 
-xbias ibias vbp ok pd pdb vdda vddc 0 beryl_bias
-xota inp out out vbp pd pdb vdda 0 beryl_ota
+xbias ibias vbp sense ok pd pdb vdda vddc 0 beryl_bias
+xota inp out out vbp sense pd pdb vdda 0 beryl_ota
 
 * 0.15 to 1.6 V and back, 10 ns edges, 1 kohm source
 vin ins 0 pulse(0.15 1.6 1u 10n 10n 4u 20u)
@@ -29,14 +29,23 @@ set num_threads=1
 save v(out)
 tran 2n 9u 0 5n
 
-* 10 and 90 % of the 1.45 V step
+* 10 and 90 % of the 1.45 V step; a failed meas leaves its vector as it was
+let t10r = 0
+let t90r = 0
+let t90f = 0
+let t10f = 0
 meas tran t10r when v(out)=0.295 rise=1
 meas tran t90r when v(out)=1.455 rise=1
 meas tran t90f when v(out)=1.455 fall=1
 meas tran t10f when v(out)=0.295 fall=1
-let sr_up_vus = 1.16 / (t90r - t10r) / 1e6
-let sr_dn_vus = 1.16 / (t10f - t90f) / 1e6
-echo sr_up_vus = $&sr_up_vus
-echo sr_dn_vus = $&sr_dn_vus
+if (t90r > t10r) & (t10r > 1u) & (t10f > t90f) & (t90f > t90r)
+  let sr_up_vus = 1.16 / (t90r - t10r) / 1e6
+  let sr_dn_vus = 1.16 / (t10f - t90f) / 1e6
+  echo sr_up_vus = $&sr_up_vus
+  echo sr_dn_vus = $&sr_dn_vus
+else
+  echo slew: out did not cross 10 and 90 % in order
+  quit 1
+end
 .endc
 .end

@@ -27,16 +27,26 @@ vpd pd_s 0 pwl(0 {vddc} 10u {vddc} 10.002u 0 40u 0 40.002u {vddc} 40.02u {vddc} 
 set num_threads=1
 tran 5n 60u 0 20n uic
 meas tran vfin find v(out) at=39.5u
+* a failed meas leaves its vector as it was
+let tset = 0
+let tok = 0
 let err = abs(v(out) - vfin)
 meas tran tset when err=1m fall=LAST from=10u to=39.5u
 meas tran tok when v(ok)=0.5 rise=1 from=10u
+let bad = 0
 if tset > 10u
   let t_wake = (tset - 10.001u) * 1e6
-  let t_ok = (tok - 10.001u) * 1e6
   echo t_wake_us = $&t_wake
+else
+  echo wakeup: out never within 1 mV of its final value
+  let bad = 1
+end
+if tok > 10u
+  let t_ok = (tok - 10.001u) * 1e6
   echo t_ok_us = $&t_ok
 else
-  echo wake-up measurement failed
+  echo wakeup: ok never rose after pd fell
+  let bad = 1
 end
 
 * one-cycle power-down request with the real bias
@@ -46,5 +56,8 @@ let pulse_ok_min = okmin
 let pulse_dev = dev * 1000
 echo pulse_ok_min_v = $&pulse_ok_min
 echo pulse_dev_mv = $&pulse_dev
+if bad > 0
+  quit 1
+end
 .endc
 .end

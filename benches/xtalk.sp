@@ -1,15 +1,15 @@
-BerylTap off-channel crosstalk at 1 MHz, ch0 on, ch5 driven
+BerylTap off-channel crosstalk at 1 MHz, ch0 on, its neighbour ch1 driven
 
 .include supplies.inc
 .include macro_rig.inc
 .param cpad=10p
 
 vain0 ain0_s 0 dc 0.9
-vain1 ain1_s 0 dc 0.35
+vain1 ain1_s 0 dc 0.35 ac 1
 vain2 ain2_s 0 dc 0.50
 vain3 ain3_s 0 dc 0.65
 vain4 ain4_s 0 dc 0.80
-vain5 ain5_s 0 dc 0.95 ac 1
+vain5 ain5_s 0 dc 0.95
 vain6 ain6_s 0 dc 1.10
 vain7 ain7_s 0 dc 1.25
 vtphi tp_hi_s 0 dc 2.0

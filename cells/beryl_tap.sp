@@ -15,8 +15,8 @@ xpdls pd pda pdab vdda vddc vss beryl_pdls
 xmux ain0 ain1 ain2 ain3 ain4 ain5 ain6 ain7 t1 t2 t3 t4 vin
 + s0 s0b s1 s1b s2 s2b ena enab tma tmab pda pdab vdda vss beryl_mux
 xdiv tp_hi tp_lo t1 t2 t3 t4 vss beryl_div
-xbias ibias vbp ok pda pdab vdda vddc vss beryl_bias
-xota vin out out vbp pda pdab vdda vss beryl_ota
+xbias ibias vbp sense ok pda pdab vdda vddc vss beryl_bias
+xota vin out out vbp sense pda pdab vdda vss beryl_ota
 
 * wire estimate: pd and pdb fan out to every block, ~400 um each
 cw_pda pda vss 80f

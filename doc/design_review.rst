@@ -7,6 +7,9 @@ cases (R1, R2). The table keeps each case that held, the fix taken, and the benc
 covers it now. Figures are from the schematic at tt (``signoff sim``) unless a run says
 otherwise.
 
+A second round read the first circuit (every cell and bench, with runs at corners the project
+had not used) and the plan's later sections. Its cases follow the first table.
+
 .. list-table::
    :header-rows: 1
    :widths: 5 30 8 30 27
@@ -88,3 +91,114 @@ otherwise.
        synchronised ok = 1.
      - Bench wakeup prints the one-cycle case: ok falls to 0 and out moves by 95 mV. The
        controller and its bench are not built yet (pending).
+
+Second round
+------------
+
+Figures in this table are the worst corner of the CI run recorded in the README (``make
+check`` on a clean clone, 2026-12-25), with the extracted OTA and bias and the other blocks as
+schematics, unless the entry says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R3
+     - The settle bench stepped only 0.5 to 1.5 V, so the ends of the range, where the pair
+       and the output stage have least margin, were never stepped.
+     - gap
+     - The bench also steps 0.15 to 1.15 V and 0.6 to 1.6 V, up and down, and prints the worst
+       of the six as t_settle_us; a step it cannot measure fails the run.
+     - Row settle: 0.465 us at slow_cold.
+   * - R4
+     - The wakeup bench printed nothing and exited 0 when its measurement failed, and printed
+       t_ok unchecked.
+     - gap
+     - Both measurements are checked, and a failed one exits non-zero.
+     - Row wakeup: 1.40 us at slow_cold.
+   * - R5
+     - The slew bench, the specification's follower bench, was run by no row.
+     - gap
+     - Rows slew_up and slew_down, each at least 2 V/us (the settle budget's slew).
+     - Rows slew_up and slew_down: 2.93 and 2.98 V/us at slow_cold.
+   * - R6
+     - At out = 0.15 V the output NMOS sits 8 mV from the kit's saturation voltage at
+       fast_hot (Vdsat 0.142 V against the 0.12 V planned).
+     - margin
+     - Row gain_low holds the loop gain at 0.15 V at 60 dB or more at every corner. The 30 mV
+       of margin was not restored: the kit's Vdsat floors near 0.13 V at 105 C for any width,
+       length or current tried (doc/failures.md).
+     - Row gain_low: 74.8 dB at fast_hot.
+   * - R7
+     - Offset that moves with common mode was allotted 0.8 mV of the INL budget, and nothing
+       measured it under mismatch.
+     - gap
+     - bench inl_dc: the OTA follower alone swept 0.15 to 1.6 V in 10 mV steps, INL from the
+       best-fit line, 30 fixed-seed samples.
+     - Row inl_mismatch: worst sample 0.003 mV at tt; the kit models no mismatch that moves
+       with common mode beyond that.
+   * - R8
+     - Only tap 4 carried a signal in the whole-macro run, so three tap switches and the tap
+       decode were never exercised end to end.
+     - gap
+     - top reads each tap in test mode (tp_hi = 2.0 V, tp_lo = 0 V) and prints each reading's
+       error from its ratio, 3, 13, 22 and 32 of 40, using tp_hi and tp_lo at the pins.
+     - Row taps: 0.35 mV at fast_hot.
+   * - DR12
+     - ok sensed only the bench current, so it rose at vdda ~1.2 V on a slow supply ramp,
+       long before the OTA could follow a 1.6 V input.
+     - serious
+     - A replica of the OTA's input side (a 1/50 tail and one pair device at the pair's current
+       density, gate on the selected input) feeds beryl_bias, where its current is compared
+       with 70 % of its nominal value from the bench current's copy; ok needs both the bench
+       current and the replica. A copy of the NMOS mirror was not used: while the output
+       slews down, the whole tail current leaves the mirror's side, so ok would drop at every
+       falling step.
+     - Row ok_means_path: |out - ain0| at the instant ok rises on a 100 us vdda ramp,
+       0.31 mV at fast_hot (ok rises at vdda 2.38 V at tt).
+   * - R9
+     - The crosstalk row ran with no coupling between wires, and the tap bus floated while
+       tm = 0.
+     - gap
+     - beryl_mux carries estimated coupling (1 fF from each input line to vin, 3 fF between
+       neighbouring lines), and the bench drives the selected channel's neighbour. The first
+       run showed the tap bus at up to 1.9 V; a tap park switch now holds it at vss while
+       tm = 0.
+     - Stretch row xtalk_stretch: -90.9 dB at fast_hot; top prints tapbus_max_mv, 0.32 mV at
+       tt.
+   * - R10
+     - The pair's 167 um in 17 fingers cannot be cut into equal common-centroid units.
+     - gap
+     - The schematic was re-cut to the drawn units (four 42/1.2 um units a side, mirror two
+       19/5.3 um units a side) before the layout, and the loop and offset benches were rerun.
+     - Row offset: 0.57 mV sigma over 30 samples on the extracted core (0.69 mV on the cut
+       schematic). Row pm at fast_hot, 30 pF: 60.6 deg on the extracted core.
+   * - DR9
+     - The model's error equation, vin/A(vin) + Vos, misreads a bend at the bottom, and an
+       identity model meets the agreement row.
+     - serious
+     - Not built yet: the model takes e(v) from the follower's operating points and adds a
+       row on the largest |e_model - e_transistor|.
+     - Pending (beryl_model, model_agree).
+   * - DR10
+     - The four-tap INL reads a bend at the bottom 2 to 2.3 times low.
+     - serious
+     - Not built yet: the tester procedure's pass limit is 0.56 mV.
+     - Pending (tester_procedure).
+   * - DR11
+     - A reversed tap decode passes the four-tap fit with zero residual and gain -1.
+     - serious
+     - Not built yet: the procedure bounds gain and offset and requires rising readings.
+     - Pending (tester_procedure).
+   * - DR13
+     - top with the controller in the loop may not fit its CPU budget.
+     - waste
+     - Not built yet: the controller's clock runs in bursts and straight into d_cosim.
+     - Pending (beryl_ctrl). Without the controller and with the tap readings, top takes
+       7 min 39 s at tt alone (``signoff sim ... top --corner tt``) and about 10 min a corner
+       inside CI, which shares the machine.

@@ -29,7 +29,8 @@ def isolated(text, keep):
     lines = []
     for line in text.splitlines():
         words = line.split()
-        if words and re.match(r"sg13_hv_[np]mos$", words[5] if len(words) > 5 else "") and words[0].lower() not in keep:
+        if (words and re.match(r"sg13_hv_[np]mos$", words[5] if len(words) > 5 else "")
+                and size_ota.unit_base(words[0].lower()) not in keep):
             line += " mm_ok=0"
         lines.append(line)
     return "\n".join(lines) + "\n"

@@ -89,9 +89,9 @@ let mirror_mhz = fmirror / 1e6
 echo mirror_mhz = $&mirror_mhz
 """
 OFFSET_SAVES = ("save @n.xota.xm6.nsg13_hv_nmos[gm] @n.xota.xm6.nsg13_hv_nmos[ids]"
-                " @n.xota.xm2.nsg13_hv_pmos[gm] @n.xota.xm2.nsg13_hv_pmos[ids]")
+                " @n.xota.xm2a.nsg13_hv_pmos[gm] @n.xota.xm2a.nsg13_hv_pmos[ids]")
 OFFSET_PROBES = """let gmid_cs = @n.xota.xm6.nsg13_hv_nmos[gm] / abs(@n.xota.xm6.nsg13_hv_nmos[ids])
-let gmid_pair = @n.xota.xm2.nsg13_hv_pmos[gm] / abs(@n.xota.xm2.nsg13_hv_pmos[ids])
+let gmid_pair = @n.xota.xm2a.nsg13_hv_pmos[gm] / abs(@n.xota.xm2a.nsg13_hv_pmos[ids])
 echo gmid_cs = $&gmid_cs
 echo gmid_pair = $&gmid_pair
 """
@@ -216,21 +216,33 @@ def _set(line, key, value):
     return pattern.sub(lambda match: f"{match[1]}{value:.4g}u" if key != "ng" else f"{match[1]}{value}", line)
 
 
+def unit_base(name):
+    """The sized device an instance belongs to: xm1b is a unit of xm1."""
+    match = re.fullmatch(r"(xm\d)[a-z]", name)
+    return match.group(1) if match else name
+
+
 def sized_ota(text, sizes):
-    """The OTA cell with the sized instances rewritten; ng keeps every finger within 10 um."""
+    """The OTA cell with the sized instances rewritten, a device's width shared equally by its
+    units; ng keeps every finger within 10 um."""
     parts = devices(sizes)
+    names = [line.split()[0].lower() for line in text.splitlines() if line.strip()]
+    units = {base: sum(unit_base(name) == base for name in names) for base in parts}
     done = set()
     lines = []
     for line in text.splitlines():
         words = line.split()
-        name = words[0].lower() if words else ""
-        if name in parts:
+        base = unit_base(words[0].lower()) if words else ""
+        if base in parts:
+            size = dict(parts[base])
+            if base.startswith("xm"):
+                size["w"] /= units[base]
             for key in ("w", "l"):
-                if parts[name][key] is not None:
-                    line = _set(line, key, parts[name][key])
+                if size[key] is not None:
+                    line = _set(line, key, size[key])
             if " ng=" in line:
-                line = _set(line, "ng", max(1, math.ceil(parts[name]["w"] / FINGER_MAX_UM - 1e-9)))
-            done.add(name)
+                line = _set(line, "ng", max(1, math.ceil(size["w"] / FINGER_MAX_UM - 1e-9)))
+            done.add(base)
         lines.append(line)
     missing = set(parts) - done
     if missing:

@@ -145,7 +145,10 @@ def test_sized_netlist_rewrites_sizes_and_fingers():
     sizes = dict(size_ota.START, pair_area_um2=100.0, pair_l_um=0.8, cs_w_um=123.0, load_units=7)
     text = size_ota.sized_ota(size_ota.OTA_CELL.read_text(), sizes)
     lines = {line.split()[0]: line for line in text.splitlines() if line.strip() and not line.startswith(("*", "."))}
-    assert " w=125u l=0.8u ng=13" in lines["xm2"]
+    # the pair's 250 um a side, 4 units of 31.25 um in 4 fingers each
+    assert " w=31.25u l=0.8u ng=4" in lines["xm2a"] and " w=31.25u l=0.8u ng=4" in lines["xm1d"]
+    # the mirror's 200 um2 at 4 um, 2 units of 25 um a side
+    assert " w=25u l=4u ng=3" in lines["xm3b"] and " w=25u l=4u ng=3" in lines["xm4a"]
     assert " w=123u " in lines["xm6"] and " ng=13" in lines["xm6"]
     assert " w=350u " in lines["xm7"] and " ng=35" in lines["xm7"]
     assert lines["xm5"] == "xm5 tail vbp vdda vdda sg13_hv_pmos w=50u l=1u ng=5"

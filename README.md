@@ -11,17 +11,26 @@ capacitors are used; vdda is 3.0 to 3.6 V and the junction 0 to 105 C.
  ain0..ain7 ─[sw]×8 ──────────────────────────────┐
  tp_hi ─ 8u ─ t4 ─ 10u ─ t3 ─ 9u ─ t2 ─ 10u ─ t1 ─ 3u ─ tp_lo   (beryl_div: 40 equal rppd units)
         t1..t4 ─[sw]×4 ─ tap bus ─[sw] ch8 ──────┤
+              vss ─[sw] tap park (tm = 0) ┘      │
                               vss ─[sw] park ────┤ vin ──(+)
                                                  │        beryl_ota ──┬── out ── pad
                                                  └──(−)───────────────┘
  sel0..2 en tm ─[beryl_ls]×5 ─┐
  pd ─[beryl_pdls, fail-safe] ─┴─[beryl_dec]─ on0..on8, tap1..4, park
- ibias (10 uA from the bench) ─[beryl_bias: NMOS cascode mirror]─ vbp ─ OTA;  ok ─ core
+ ibias (10 uA from the bench) ─[beryl_bias: NMOS cascode mirror]─ vbp ─ OTA
+ OTA input replica ─ sense ─ beryl_bias ─ ok ─ core
 ```
 
 The input pair of the OTA has its n-well on vdda rather than on its common source. The body
 effect raises the pair's threshold by about 0.5 V at the bottom of the range, which keeps the
 pair saturated with vin at 0.15 V.
+
+ok tells the core that the path works. A replica of the OTA's input side (a 1/50 copy of
+the tail and one pair device at the pair's current density, its gate on the selected input)
+sends its current to beryl_bias, which compares it with 70 % of its nominal value taken from
+the bench current. ok rises only while the bench current is present and the replica is
+biased, so it stays low while vdda is too low for the selected input, and it is 0 in
+power-down.
 
 ## Pins
 
@@ -31,86 +40,125 @@ pair saturated with vin at 0.15 V.
 | tp_hi, tp_lo | in | tester | test divider ends (2.0 V and 0 V in test) |
 | out | out | 0.15-1.6 V | to the pad, 10 pF (30 pF allowed) |
 | ibias | in | 10 uA | bench current, sunk into the macro |
-| ok | out | vddc | vdda and bench current present, pd = 0; 0 in power-down |
+| ok | out | vddc | the OTA is biased at the selected input, pd = 0; 0 in power-down |
 | sel0..sel2, en, tm | in | vddc | channel select, enable, test mode (ch8 with tap = sel1..sel0) |
 | pd | in | vddc | power-down; the macro is also off whenever vddc is absent |
 | vdda, vddc, vss | supply | 3.0-3.6 V, 1.08-1.32 V, 0 V | |
 
+## Core layout
+
+The OTA and its bias are drawn by layout/beryl_core.py from the kit's PCells: the input pair
+as a common centroid of eight 42/1.2 um units (ABBA over BAAB) with end dummies, the NMOS
+mirror interdigitated with end dummies, every OTA PMOS in one n-well on vdda, the output NMOS
+between two substrate-tie rows, and the 62 x 62 um Miller capacitor beside the output stage.
+The bias has its vddc-body PMOS in an n-well of its own. The mux, shifters, decoder and
+divider are not drawn and stay schematics with estimated wire loads and coupling.
+
+![the drawn OTA (left) and bias (right)](doc/beryl_core.png)
+
+| cell | size | area | extracted wiring |
+|---|---|---|---|
+| beryl_ota | 140.7 x 77.7 um | 10,930 um2 | 537 fF |
+| beryl_bias | 64.2 x 55.1 um | 3,535 um2 | 212 fF |
+
+signoff/beryl_core.toml checks both cells with the kit's DRC (zero errors) and LVS (match),
+extracts their capacitance, and holds the phase margin on the extracted cells alone; its
+fault (tests/faults/pair_well_on_tail.patch, the pair's well tied to the common source) is
+caught by LVS. layout/rules.py measures the kit's LU.b and wide-metal spacing rules on the
+same GDS: no violation in either cell.
+
 ## Results
 
-Schematic simulation with estimated wire loads; no layout exists yet, so no figure here is
-extracted or from the model. The limits are the
-specification's (signoff/beryl_tap.limits.toml).
+The limits are the specification's (signoff/beryl_tap.limits.toml). All figures below come
+from one run, `make check` through `.ci/run` on a clean clone (2026-12-25): `signoff run
+signoff/beryl_core.toml`, verdict SIGNOFF PASS, and `signoff run signoff/beryl_tap.toml`,
+verdict SIGNOFF OPEN. Each corner is the bench's worst over its channels or cases. No figure
+is from the model, which is not built yet.
 
-All figures below come from one run, `make check` through `.ci/run` on a clean clone
-(`signoff run signoff/beryl_tap.toml`, 2026-12-25, verdict SIGNOFF OPEN), and are schematic
-figures: each corner is its worst case over the bench's channels or cases. The rows from
-div_match on are the project's own, for the review's cases (doc/design_review.rst).
+The source column says what was simulated. "extracted" is the drawn OTA and bias alone from
+their extracted netlists (loop, slew, offset and inl_dc benches). "core" is the whole macro
+with the extracted OTA and bias and every other block as its schematic; signoff prints such
+rows as met on the schematic, because the mux and the rest are not drawn. "schematic" rows
+involve no drawn cell.
 
-| row | limit | tt | slow_cold | fast_hot | unit |
-|---|---|---|---|---|---|
-| inl | at most 2.0 | 2.9e-03 | 3.4e-03 | 5.0e-03 | mV |
-| offset | at most 2.5 | 0.563 (sigma, 30 samples) |  |  | mV |
-| settle | at most 1.5 | 0.413 | 0.466 | 0.378 | us |
-| pm (10 pF / 30 pF) | at least 55 | 82.4 / 67.9 | 86.9 / 73.1 | 76.5 / 61.1 | deg |
-| noise | at most 100 | 16.4 |  |  | uVrms |
-| idd_on | at most 260 | 142 |  |  | uA |
-| idd_pd | at most 1.0 |  |  | 0.027 | uA |
-| function_tt | at most 5.0 | 1.71 |  |  | mV |
-| function | at most 5.0 | 1.71 | 1.78 | 1.87 | mV |
-| wakeup | at most 10 | 1.29 | 1.39 | 1.14 | us |
-| inl_slow_stretch | at most 0.5 |  | 3.4e-03 |  | mV |
-| xtalk_stretch | at most -80 | -189 | -189 | -188 | dB |
-| div_match | at most 0.5 | worst 0.3 of 30 samples |  |  | mV |
-| vddc_loss_idd | at most 1.0 | 5.6e-03 | 5.0e-03 | 0.0271 | uA |
-| vdda_first_idd | at most 1.0 | 5.6e-03 | 4.9e-03 | 0.028 | uA |
-| vddc_loss_off | at most 10 | 0.464 | 0.351 | 0.593 | us |
-| unpowered_move | at most 1.0 | 2.0e-03 | 2.0e-03 | 0.0275 | mV |
-| unpowered_move_open | at most 1.0 | 2.0e-03 | 2.0e-03 | 0.0275 | mV |
-| unpowered_current | at most 10 | 1.0e-04 | 8.0e-06 | 0.184 | nA |
-| neg_input_error | at most 0.1 | 9.2e-05 | 2.8e-04 | 1.4e-05 | mV |
-| neg_input_current | at most 10 | 4.48 | 0.227 | 349 | nA |
-| ok_before_vdda | at most 0.2 | 7.2e-08 | 3.5e-08 | 3.3e-07 | V |
-| ok_without_bias | at most 0.2 | 3.8e-10 | 1.6e-11 | 2.1e-07 | V |
-| late_vdda_function | at most 5.0 | 0.25 | 0.21 | 0.337 | mV |
-| sw_ron | at most 3.0 | 0.891 | 1.53 | 0.8 | kohm |
-| sw_off | at most 20 | 1.17 | 1.29 | 1.17 | ns |
-| sw_bbm | at least 10 | 49.3 | 58.9 | 42.3 | ns |
-| shunt_before_make | at least 5 | 49.7 | 59.4 | 42.7 | ns |
-| shunt_after_break | at least 3 | 13.0 | 14.6 | 13.4 | ns |
-| charge_break | at most 0.1 | 0.0102 | 3.5e-03 | 0.0181 | pC |
-| charge_make | at most 2.0 | 1.62 | 1.64 | 1.6 | pC |
-| break_dip | at most 10 | 3.25 | 1.87 | 4.77 | mV |
-| ls_rise | at most 50 | 1.07 | 1.57 | 0.898 | ns |
-| ls_fall | at most 50 | 3.66 | 4.89 | 3.58 | ns |
-| dec_truth | at most 0 | 0 | 0 | 0 |  |
-| pdls_failsafe | at most 10 | 0.463 | 0.351 | 0.592 | us |
+| row | limit | tt | slow_cold | fast_hot | unit | source |
+|---|---|---|---|---|---|---|
+| inl | at most 2.0 | 2.8e-03 | 3.2e-03 | 5.0e-03 | mV | core |
+| offset | at most 2.5 | 0.572 (sigma, 30 samples) |  |  | mV | extracted |
+| settle | at most 1.5 | 0.412 | 0.465 | 0.386 | us | core |
+| pm (10 pF / 30 pF) | at least 55 | 81.9 / 67.4 | 86.3 / 72.5 | 76.0 / 60.6 | deg | extracted |
+| noise | at most 100 | 16.3 |  |  | uVrms | core |
+| idd_on | at most 260 | 142.5 |  |  | uA | core |
+| idd_pd | at most 1.0 |  |  | 0.029 | uA | core |
+| function_tt | at most 5.0 | 1.71 |  |  | mV | core |
+| function | at most 5.0 | 1.71 | 1.79 | 1.87 | mV | core |
+| wakeup | at most 10 | 1.29 | 1.40 | 1.14 | us | core |
+| inl_slow_stretch | at most 0.5 |  | 3.2e-03 |  | mV | core |
+| xtalk_stretch | at most -80 | -91.0 | -90.9 | -90.9 | dB | core, estimated coupling |
+| inl_mismatch | at most 2.0 | worst 3.0e-03 of 30 samples |  |  | mV | extracted |
+| slew_up | at least 2.0 | 3.23 | 2.93 | 3.59 | V/us | extracted |
+| slew_down | at least 2.0 | 3.28 | 2.98 | 3.64 | V/us | extracted |
+| gain_low | at least 60 | 79.2 | 80.7 | 74.8 | dB | extracted |
+| taps | at most 5.0 | 0.26 | 0.22 | 0.35 | mV | core |
+| ok_means_path | at most 5.0 | 0.21 | 0.17 | 0.31 | mV | core |
+| div_match | at most 0.5 | worst 0.30 of 30 samples |  |  | mV | schematic |
+| vddc_loss_idd | at most 1.0 | 7.1e-03 | 6.4e-03 | 0.029 | uA | core |
+| vdda_first_idd | at most 1.0 | 7.1e-03 | 6.3e-03 | 0.029 | uA | core |
+| vddc_loss_off | at most 10 | 0.464 | 0.351 | 0.593 | us | core |
+| unpowered_move | at most 1.0 | 2.0e-03 | 2.0e-03 | 0.0275 | mV | core |
+| unpowered_move_open | at most 1.0 | 2.0e-03 | 2.0e-03 | 0.0275 | mV | core |
+| unpowered_current | at most 10 | 9.5e-05 | 7.8e-06 | 0.080 | nA | core |
+| neg_input_error | at most 0.1 | 3.2e-05 | 1.4e-04 | 1.2e-04 | mV | core |
+| neg_input_current | at most 10 | 4.55 | 0.305 | 349 | nA | core |
+| ok_before_vdda | at most 0.2 | 1.0e-06 | 2.1e-05 | 5.8e-07 | V | core |
+| ok_without_bias | at most 0.2 | -8.7e-09 | 7.3e-08 | 1.9e-07 | V | core |
+| late_vdda_function | at most 5.0 | 0.251 | 0.210 | 0.338 | mV | core |
+| sw_ron | at most 3.0 | 0.891 | 1.53 | 0.800 | kohm | schematic |
+| sw_off | at most 20 | 1.17 | 1.29 | 1.17 | ns | schematic |
+| sw_bbm | at least 10 | 49.3 | 58.9 | 42.3 | ns | schematic |
+| shunt_before_make | at least 5 | 49.7 | 59.4 | 42.7 | ns | schematic |
+| shunt_after_break | at least 3 | 13.0 | 14.6 | 13.4 | ns | schematic |
+| charge_break | at most 0.1 | 0.0102 | 3.5e-03 | 0.0181 | pC | schematic |
+| charge_make | at most 2.0 | 1.62 | 1.64 | 1.60 | pC | schematic |
+| break_dip | at most 10 | 3.25 | 1.87 | 4.77 | mV | schematic |
+| ls_rise | at most 50 | 1.07 | 1.57 | 0.898 | ns | schematic |
+| ls_fall | at most 50 | 3.66 | 4.89 | 3.58 | ns | schematic |
+| dec_truth | at most 0 | 0 | 0 | 0 |  | schematic |
+| pdls_failsafe | at most 10 | 0.463 | 0.351 | 0.592 | us | schematic |
+
+The rows from inl_mismatch on are the project's own, for the review's cases (doc/design_review.rst).
 
 - Not met: neg_input_current at fast_hot (349 nA against 10 nA): an off outer NMOS with its
   gate at vss conducts once its terminal is 0.3 V below vss; doc/failures.md has three
   attempts. It is on signoff/pending.
 - Not measured yet, on signoff/pending: model_agree (no behavioural model), ctrl_bench,
   ctrl_reset, ctrl_route, ctrl_setup, ctrl_hold (no controller).
-- inl, settle, pm and noise are to be judged on the extracted netlist; no layout exists, so
-  these figures are the schematic's.
-- xtalk: the schematic has no coupling capacitance between channels, so -189 dB is the
-  devices' isolation alone; the drawn layout will set the real figure.
-- Printed by benches that no row judges: slew rate 3.24 V/us rising and 3.30 V/us falling
-  (`signoff sim signoff/beryl_tap.toml slew --corner tt`); top prints each channel's lag term
-  (1.68 mV at tt) and the smallest break-before-make gap.
-- One top run takes 3 min 52 s of CPU at tt (`signoff sim ... top --corner tt`). The whole of
-  CI took 488 s on this project's machine (`ci time` printed by .ci/run).
+- The output NMOS keeps 8 mV of saturation margin at 0.15 V and fast_hot, short of the 30 mV
+  aimed for; the kit's Vdsat floors near 0.13 V at 105 C (doc/failures.md). The loop gain there
+  is held by the row gain_low.
+- xtalk: the mux's coupling capacitance is an estimate (1 fF from each input line to vin, 3 fF
+  between neighbours); the bench drives the selected channel's neighbour.
+- Printed by benches that no row judges: top prints each channel's lag term (1.68 mV at tt), the
+  smallest break-before-make gap (51 ns at tt) and the tap bus's largest level while tm = 0
+  (0.32 mV at tt, `signoff sim signoff/beryl_tap.toml top --corner tt`).
+- The crossing corners (doc/crossings.md, `make crossings`, 74 runs) meet every row they run.
+- top takes about 10 min of wall time a corner inside CI, where it shares the machine with the
+  other benches, and 7 min 39 s of CPU at tt when run alone with other work on the machine
+  (`signoff sim ... top --corner tt`). The whole of CI took 948 s (`ci time` printed by
+  .ci/run).
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | cells/ | one hand-written subcircuit a block; beryl_div.sp is typed out by gen_div.py |
+| layout/ | the core's layout script, its PNG script, and the own LU.b and wide-metal rule script |
 | benches/ | ngspice decks, one a figure group; top.sp and inl.sp are typed out by gen_ramps.py |
 | sizing/ | the OTA's cost-function search and the offset split runs |
-| signoff/ | the configuration, the locked limits (a copy) and the pending list |
+| signoff/ | the macro's and the drawn core's configurations, the locked limits (a copy) and the pending list |
+| review/ | the crossing corners' configuration and runner, outside CI |
 | tests/ | short tests of the project's own measurement and generator code |
-| doc/ | design review, sizing record, design failures |
+| doc/ | design review, sizing record, crossing runs, design failures, the core's layout PNG |
 
 ## Running
 
@@ -120,7 +168,10 @@ SIGNOFF OPEN means every failure is on signoff/pending.
 
 | command | what it does |
 |---|---|
-| `make check` | the test command: the project's tests, then `signoff run` on signoff/beryl_tap.toml |
+| `make check` | the test command: the project's tests, the layout and its rule script, then `signoff run` on signoff/beryl_core.toml and signoff/beryl_tap.toml |
+| `make layout` | writes build/gds/beryl_ota.gds and build/gds/beryl_bias.gds |
+| `make rules` | layout/rules.py on the drawn core |
+| `make crossings` | each block's shortest bench at the crossing corners; writes doc/crossings.md |
 | `make top` | the whole path at tt, printing each channel's error |
 | `make sizing` | the OTA sizing search (480 evaluations, seed 1) |
 | `make review` | runs kept outside CI: 200 offset samples and the offset split |

@@ -3,8 +3,8 @@
 ## beryl_sw: shunt closed together with the gates at a break
 The first shunt-gate NOR had a pull-up as strong as the gate drivers, so the shunt gate rose
 within 0.02 ns of the tg current ending (sw, tt), with the outer tg barely open. The NOR's
-series PMOS pair was made weak (0.5/10 um), and the shunt now closes 10 to 16 ns after the
-tgs open at every corner and crossing run.
+series PMOS pair was made weak (0.5/10 um), and the shunt now closes 10 to 19 ns after the
+tgs open at every corner and crossing run (doc/crossings.md).
 
 ## beryl_sw: make delay short of its target
 With 0.5 pF on the 100 kohm rppd the tgs conducted 35 ns after a make at tt, below the
@@ -78,3 +78,39 @@ with pd correctly at vdda. With no input pull-down on, each level shifter's cros
 left both latch nodes part-way up, and the output inverters and decoder gates conducted. Weak
 cross-coupled NMOS keepers (0.3/2 um) make each latch regenerate to the rails as vdda rises:
 5.6 nA at tt, and the shifter's delays stay at 1.1 and 3.6 ns.
+
+## beryl_ota: saturation margin of the output NMOS at 0.15 V
+At out = 0.15 V the output NMOS sits 8 mV from the kit's saturation voltage at fast_hot
+(Vds 0.150 V, Vdsat 0.142 V; 0.116 V at tt, 0.108 V at slow_cold), against the 30 mV margin
+aimed for. Three attempts, each a hand run of the loop bench's operating point at 0.15 V, ff,
+3.6 V, 105 C:
+1. Width 400 to 2000 um at 0.6 um: Vdsat 0.142, 0.138, 0.136, 0.134 and 0.132 V.
+2. Length 1 and 2 um at the same W/L: 0.141 and 0.142 V.
+3. Half the stage current (5 uA of bench current): 0.136 V.
+The device already runs at gm/Id 17 in weak inversion, where the kit's Vdsat floors near four
+thermal voltages (0.13 V at 105 C), so no size reaches 0.12 V. The loop gain at 0.15 V is what
+the margin protects, and it stays at 74.8 dB at fast_hot; it is now the row gain_low (at least
+60 dB at every corner), and the output stage keeps its sizes.
+
+## beryl_mux: tap bus charged to 1.9 V while tm = 0
+The first top run with the tap readings printed the tap bus at up to 1.91 V during the
+channel ramps (tt), set at power-up and held only by the off switches around it. A tap park
+switch (a beryl_sw from vss, on while tm = 0) now holds it at vss; it breaks at once when tm
+rises and makes 50 ns after the taps have opened when tm falls.
+
+## layout: first drawings of the core
+The first builds of layout/beryl_core.py failed the kit's DRC and signoff's LVS in these
+ways, each mended in the script:
+- Coordinates computed from device sizes fell off the 5 nm grid; every shape is snapped.
+- The dummies' gate Metal1 did not reach their source and drain strips (M1.d, floating
+  dummy gates); a Metal1 bar now joins them.
+- Well ties sat 0.5 um inside the n-well edge (NW.e1 asks 0.62 um); moved to 0.8 um.
+- Each PCell's own ThickGateOx left gaps between devices (TGO.e); one box covers each group.
+- Vias at Rz's end ran past the Metal1 (V1.c1); they stay inside the overlap.
+- LVS split n1 at a gap between xm6's gate and the n1 line; it is one line from xm6 to Rz.
+- LVS shorted pd to nb and ibias in beryl_bias, whose gate lines shared one height on the way
+  to the routing channel; pd has a line of its own.
+- LVS shorted the pull-up chain xmpu1..3, stacked so that nokb ran past the other drains; the
+  chain now runs from vddc at the bottom to nokb at the top.
+- The first extraction gave 140 and 143 fF at n1 and nm and 60.3 degrees at fast_hot with
+  30 pF; narrower n1 and nm tracks with wider spaces give 118 and 115 fF and 60.6 degrees.

@@ -130,6 +130,17 @@ source resistor); phase margin at 30 pF with 4 kohm in series with inp (source p
 of 66.8 deg at tt and 60.1 deg at fast_hot; gain at 0.15 V of at least 75 dB at slow and fast
 crossings (sf at 0 C and fs at 105 C, both at 3.0 V).
 
+## Cut into drawn units
+
+The layout draws the pair as a common centroid of eight equal units and the mirror
+interdigitated, so the netlist was cut into those units before the layout: each pair device is
+four units of 42 / 1.2 um in 6 fingers (168 um a side, 167 um before), and each mirror device
+two units of 19 / 5.3 um in 2 fingers. sizing/size_ota.py shares a sized width equally among a
+device's units. On the cut netlist (schematic, tt) the offset over 30 samples is 0.69 mV sigma
+(`signoff sim signoff/beryl_tap.toml offset --corner tt --samples 30`; every unit now draws its
+own mismatch) and the loop bench gives 82.3 and 67.8 degrees at 10 and 30 pF, and 61.0 degrees
+at fast_hot with 30 pF. On the extracted core the last is 60.6 degrees.
+
 ## Departures from the budgets
 
 - The output stage runs at 100 uA, not 160 uA. The power objective drives the load to its
