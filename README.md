@@ -144,8 +144,8 @@ The rows from inl_mismatch on are the project's own, for the review's cases (doc
 - The crossing corners (doc/crossings.md, `make crossings`, 74 runs) meet every row they run.
 - top takes about 10 min of wall time a corner inside CI, where it shares the machine with the
   other benches, and 7 min 39 s of CPU at tt when run alone with other work on the machine
-  (`signoff sim ... top --corner tt`). The whole of CI took 948 s (`ci time` printed by
-  .ci/run).
+  (`signoff sim ... top --corner tt`). The whole of CI took 845 s on a clean clone (`ci time`
+  printed by .ci/run; an earlier run of the same sources took 948 s).
 
 ## Layout of the repository
 
