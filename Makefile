@@ -5,13 +5,16 @@ SIZING_EVALS ?= 480
 SIZING_SEED ?= 1
 SIZING_WORKERS ?= 2
 
-.PHONY: all top netlists layout rules test signoff check sizing review crossings clean
+.PHONY: all top netlists layout rules test signoff check sizing review crossings ctrl ctrl_flow \
+	records plots clean
 
 all: check
 
-# the whole path at typical, printing each channel's error
+# the whole path at one corner, then each channel's error as a table
 top: netlists layout
-	signoff sim $(CONFIG) top --corner $(CORNER)
+	rm -rf build/top
+	signoff sim $(CONFIG) top --corner $(CORNER) --out build/top
+	$(PYTHON) benches/top_table.py build/top
 
 netlists:
 	$(PYTHON) cells/gen_div.py
@@ -36,7 +39,32 @@ signoff: netlists layout
 	signoff run signoff/beryl_core.toml
 	signoff run $(CONFIG)
 
-check: test rules signoff
+check: test rules ctrl signoff
+
+# the controller's self-checking bench and reset test in Icarus
+ctrl:
+	mkdir -p build/ctrl
+	iverilog -g2012 -o build/ctrl/tb.vvp rtl/beryl_ctrl.sv tb/beryl_ctrl_tb.sv
+	vvp -n build/ctrl/tb.vvp | tee build/ctrl/tb.log
+	grep -qx 'failures = 0' build/ctrl/tb.log
+	iverilog -g2012 -o build/ctrl/reset_tb.vvp rtl/beryl_ctrl.sv tb/beryl_ctrl_reset_tb.sv
+	vvp -n build/ctrl/reset_tb.vvp | tee build/ctrl/reset_tb.log
+	grep -qx 'reset_unknowns = 0' build/ctrl/reset_tb.log
+
+# the controller through the stock ORFS flow, slow and fast corners (about 1 min, one thread)
+ctrl_flow: netlists layout
+	rm -rf build/ctrl_flow
+	signoff sim $(CONFIG) ctrl_flow --corner tt --out build/ctrl_flow
+
+# long ramp records of every channel from the model at three corners, outside CI;
+# writes doc/records.md
+records: netlists layout
+	$(PYTHON) model/records.py build/records --doc doc/records.md
+
+# the datasheet's curves from model, settle and loop runs, outside CI (the core's layout
+# PNG is layout/plot_core.py's)
+plots: netlists layout
+	$(PYTHON) doc/plots.py build/plots
 
 sizing:
 	$(PYTHON) sizing/size_ota.py build/sizing --evaluations $(SIZING_EVALS) \

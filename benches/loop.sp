@@ -38,6 +38,8 @@ echo vout_v = $&vout_v
 ac dec 40 1 1g
 let mag = db(v(out))
 let phase = 180 / pi * cph(v(out))
+set wr_singlescale
+wrdata loop_ac mag phase
 meas ac gain_db find mag at=10
 meas ac fu when mag=0 fall=1
 meas ac phase_u find phase when mag=0 fall=1

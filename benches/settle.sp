@@ -29,6 +29,8 @@ vpd pd_s 0 dc 0
 .control
 set num_threads=1
 tran 2n 50u 0 5n uic
+set wr_singlescale
+wrdata settle_step v(ain0) v(out)
 
 * each step: final value 0.1 us before the next move, last 1 mV crossing after the edge
 let worst = 0

@@ -24,8 +24,8 @@ had not used) and the plan's later sections. Its cases follow the first table.
        never read, and 20 um segments make the divider's own apparent INL as large as the limit.
      - serious
      - 40 equal rppd units of 5 x 35 um grouped 3:10:9:10:8; taps at 0.15, 0.65, 1.10, 1.60 V.
-     - Row div_match (30 mismatch samples): worst 0.30 mV. The tester procedure's test with a
-       channel that bends below 0.4 V is not written yet (pending).
+     - Row div_match (30 mismatch samples): worst 0.30 mV. tests/test_procedure.py: a channel
+       with a continuous 2.0 mV bend below 0.4 V reads 0.98 mV at the four taps and fails.
    * - DR2
      - The offset budget took the mirror's gm at half its value; a 50 um2 mirror gives 1.7 to
        2.3 mV of sigma.
@@ -61,8 +61,8 @@ had not used) and the plan's later sections. Its cases follow the first table.
      - serious
      - beryl_bias gives ok (vdda and bench current present, pd = 0), shifted to vddc. ok is 0 in
        power-down.
-     - Rows ok_before_vdda, ok_without_bias and late_vdda_function (bench powerseq). The
-       controller's part is not built yet (pending).
+     - Rows ok_before_vdda, ok_without_bias and late_vdda_function (bench powerseq); the
+       controller waits for the synchronised ok before ready (rows ctrl_bench, ctrl_gate).
    * - DR7
      - The whole-circuit run could not fit in CI at the planned ramp rate.
      - serious
@@ -89,8 +89,10 @@ had not used) and the plan's later sections. Its cases follow the first table.
      - ok is 0 in power-down, so it rises again on every wake. The controller must clear ready
        and hold its wake timer in reset whenever pd = 1, and count only while pd = 0 and the
        synchronised ok = 1.
-     - Bench wakeup prints the one-cycle case: ok falls to 0 and out moves by 95 mV. The
-       controller and its bench are not built yet (pending).
+     - Bench wakeup prints the one-cycle case: ok falls to 0 and out moves by 95 mV.
+       rtl/beryl_ctrl.sv clears the wake timer and ready while pd = 1 or ok_sync = 0; row
+       ctrl_bench (tb/beryl_ctrl_tb.sv, one-cycle pd, ok drops, 20000 random cycles) and fault
+       ctrl_wake_not_cleared (the timer cleared by ok alone), caught by ctrl_bench.
 
 Second round
 ------------
@@ -182,23 +184,45 @@ schematics, unless the entry says otherwise.
      - The model's error equation, vin/A(vin) + Vos, misreads a bend at the bottom, and an
        identity model meets the agreement row.
      - serious
-     - Not built yet: the model takes e(v) from the follower's operating points and adds a
-       row on the largest |e_model - e_transistor|.
-     - Pending (beryl_model, model_agree).
+     - model/beryl_model.py takes e(v) from the follower's operating points at 23 levels
+       from 0.11 to 1.64 V, 10 of them below 0.4 V, and uses the follower's ramp only for the
+       lag. Project row model_err_agree holds the largest abs(e_model - e_transistor) over the
+       unfitted ch0 triangle to 0.03 mV, which the identity model misses by the 0.22 to
+       0.34 mV systematic offset.
+     - Rows model_agree, model_err_agree and model_inl (bench model). Before the CI run,
+       ``signoff sim ... model`` gave model_err_agree 0.0058, 0.0063 and 0.0119 mV at
+       slow_cold, tt and fast_hot. Fault output_nmos_hundredth bends the output below 0.2 V:
+       model.inl_mv 17.7 mV against 18.1 mV from the transistors at fast_hot, so model_inl
+       fails; model_err_agree rises to 0.76 mV there. The output NMOS at a tenth of its width,
+       the plan's example, moves model.inl_mv only from 0.002 to 0.031 mV at tt (0.048 mV at
+       fast_hot) and passes: the first stage's gain keeps the follower linear with the output
+       NMOS in triode.
    * - DR10
      - The four-tap INL reads a bend at the bottom 2 to 2.3 times low.
      - serious
-     - Not built yet: the tester procedure's pass limit is 0.56 mV.
-     - Pending (tester_procedure).
+     - tester/procedure.py passes a part only with a four-tap INL of at most 0.56 mV.
+     - tests/test_procedure.py: the 2.0 mV bend below 0.4 V reads 0.98 mV and fails; an error
+       at one end tap alone reads 0.39 of itself.
    * - DR11
      - A reversed tap decode passes the four-tap fit with zero residual and gain -1.
      - serious
-     - Not built yet: the procedure bounds gain and offset and requires rising readings.
-     - Pending (tester_procedure).
+     - tester/procedure.py bounds gain to 1 +- 1 % and offset to +- 10 mV, requires rising
+       readings, and fits against tp_hi and tp_lo as sensed at the pins.
+     - tests/test_procedure.py: the reversed map fails on gain, offset and order; readings
+       through 50 ohm force lines give back gain and offset within 10 uV.
    * - DR13
      - top with the controller in the loop may not fit its CPU budget.
      - waste
-     - Not built yet: the controller's clock runs in bursts and straight into d_cosim.
-     - Pending (beryl_ctrl). Without the controller and with the tap readings, top takes
-       7 min 39 s at tt alone (``signoff sim ... top --corner tt``) and about 10 min a corner
-       inside CI, which shares the machine.
+     - The controller runs in d_cosim (Icarus) with its clock and requests as digital sources
+       straight into it, so they set no analog time points; the clock runs in 13 bursts, 395
+       cycles from reset through the wake timer and 106 from each request. The timers stay at
+       96 and 256 tck (1.92 and 5.12 us): the review put the 1.6 V park step at about 1.1 us,
+       and wakeup takes 1.40 us at slow_cold, so both keep at least 1.7 times margin; at every
+       corner the output is within 2 mV of its input whenever ready is high.
+     - Rows ready_err, ready_count and ready_margin, and function and taps with the controller
+       in the loop (benches/top_cosim.py). Measured at tt alone before the budget was fixed
+       (``signoff sim ... top --corner tt``): 445 to 467 s of CPU and 21,922 time points,
+       against 443 s and 22,663 points without the controller, so the 5 min aim is missed.
+       73 % of the points fall in the 0.6 us after each of the 13 control changes, where the
+       shifters, decoder and switch drivers switch; the ramps take 3,156. slow_cold and
+       fast_hot took 397 and 367 s. The bench keeps its 20 min limit.

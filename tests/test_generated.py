@@ -14,7 +14,7 @@ def test_divider_netlist_is_current(tmp_path):
     assert fresh.read_text() == (ROOT / "cells/beryl_div.sp").read_text()
 
 
-@pytest.mark.parametrize("deck", ["top.sp", "inl.sp"])
+@pytest.mark.parametrize("deck", ["top.sp", "inl.sp", "model_ramp.sp"])
 def test_ramp_decks_are_current(tmp_path, deck):
     subprocess.run([sys.executable, str(ROOT / "benches/gen_ramps.py"), str(tmp_path)], check=True)
     assert (tmp_path / deck).read_text() == (ROOT / "benches" / deck).read_text()

@@ -1,0 +1,181 @@
+#!/usr/bin/env python3
+"""Runs benches/top.sp with the controller in the loop (d_cosim, Icarus).
+
+Compiles rtl/beryl_ctrl.sv behind ctrl_sim's one-vector wrapper into $SIGNOFF_DIR, writes the
+clock bursts and the requests that gen_ramps types out for the deck's d_source models, and
+runs the deck on $SIGNOFF_HEADER and $SIGNOFF_NETLIST. Any line where d_cosim and Icarus lose
+step fails the run. Passes the deck's figures through and adds those read from ready:
+ready_err_mv (largest |out - selected input| while ready is high), ready_count (rises of
+ready) and ready_margin_us (least time from ready rising to its ramp or reading; a segment
+whose ready never rose counts its whole window, negative). time_points and cpu_s are the
+run's own cost.
+"""
+import bisect
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+BENCHES = Path(__file__).resolve().parent
+sys.path.insert(0, str(BENCHES))
+import ctrl_sim  # noqa: E402
+import gen_ramps  # noqa: E402
+import guided_op  # noqa: E402
+
+DECK = BENCHES / "top.sp"
+VVP = "beryl_ctrl_cosim.vvp"
+STOPPED = re.compile(r"timestep too small|simulation\(s\) aborted", re.I)
+CHANNEL_FIGURES = [f"err_ch{k}_mv" for k in range(9)]
+TAP_FIGURES = [f"tap{j + 1}_{name}" for j in range(len(gen_ramps.TAP_UNITS))
+               for name in ("v", "hi_v", "lo_v", "err_mv")]
+DECK_FIGURES = CHANNEL_FIGURES + TAP_FIGURES + ["tap_err_mv", "tapbus_max_mv", "err_mv",
+                                                "lag_mv", "bbm_min_ns"]
+
+
+BenchError = ctrl_sim.BenchError
+
+
+def deck_figures(text, names=DECK_FIGURES):
+    """{name: value} of the deck's `name = number` lines; each name exactly once."""
+    found = {}
+    for name, value in re.findall(r"^(\w+) = (\S+)\s*$", text, re.M):
+        if name in found:
+            raise BenchError(f"{name} printed twice")
+        found[name] = value
+    values = {}
+    for name in names:
+        if name not in found:
+            raise BenchError(f"{name} not printed")
+        try:
+            values[name] = float(found[name])
+        except ValueError as err:
+            raise BenchError(f"{name} = {found[name]}: not a number") from err
+    return values
+
+
+def time_points(text):
+    found = re.findall(r"^No\. of Data Rows\s*:\s*(\d+)\s*$", text, re.M)
+    if len(found) != 1:
+        raise BenchError(f"{len(found)} 'No. of Data Rows' lines where one was expected")
+    return int(found[0])
+
+
+def read_record(path, columns=gen_ramps.READY_COLUMNS):
+    return ctrl_sim.read_record(path, columns)
+
+
+def rises(times, trace, threshold):
+    """Times at which the trace crosses the threshold upwards, interpolated."""
+    out = []
+    for k in range(1, len(times)):
+        a, b = trace[k - 1], trace[k]
+        if a <= threshold < b:
+            out.append(times[k - 1] + (threshold - a) / (b - a) * (times[k] - times[k - 1]))
+    return out
+
+
+def windows(segments, stop_us):
+    """(from, to) in s of the span in which each segment's ready belongs to it: from
+    READY_GUARD after its request, by which the last ready has fallen, to the same after the
+    next one's."""
+    guard = gen_ramps.READY_GUARD
+    starts = [0.0] + [s.request + guard for s in segments[1:]]
+    ends = starts[1:] + [stop_us]
+    return [(a * 1e-6, b * 1e-6) for a, b in zip(starts, ends)]
+
+
+def ready_figures(record, segments, stop_us, vddc):
+    """ready_err_mv, ready_count and ready_margin_us of a record (see the module's text)."""
+    times, ready, out = record["time"], record["v(ready_s)"], record["v(out)"]
+    if times[-1] < stop_us * 1e-6 * (1 - 1e-6):
+        raise BenchError(f"the record stops at {times[-1] * 1e6:.2f} us, not {stop_us:.2f} us")
+    half = vddc / 2
+    all_rises = rises(times, ready, half)
+    worst, margin = None, None
+    for s, (a, b) in zip(segments, windows(segments, stop_us)):
+        probe = record[s.probe]
+        lo, hi = bisect.bisect_left(times, a), bisect.bisect_left(times, b)
+        for k in range(lo, hi):
+            if ready[k] > half:
+                error = abs(out[k] - probe[k])
+                worst = error if worst is None else max(worst, error)
+        inside = [t for t in all_rises if a <= t < b]
+        lead = s.start * 1e-6 - (inside[0] if inside else b)
+        margin = lead if margin is None else min(margin, lead)
+    if worst is None:
+        raise BenchError("ready was never high")
+    return {"ready_err_mv": worst * 1e3, "ready_count": len(all_rises),
+            "ready_margin_us": margin * 1e6}
+
+
+def run(cmd, folder, log, checks=()):
+    """Output of a command, logged; each check (a pattern) that matches fails it first."""
+    result = subprocess.run(cmd, cwd=folder, capture_output=True, text=True)
+    text = result.stdout + result.stderr
+    (folder / log).write_text(text)
+    for check in checks:
+        found = check.search(text)
+        if found:
+            start = text.rfind("\n", 0, found.start()) + 1
+            end = text.find("\n", found.end())
+            line = text[start:end if end >= 0 else len(text)].strip()
+            raise BenchError(f"{cmd[0]}: '{line}', see {log}")
+    if result.returncode != 0:
+        raise BenchError(f"{' '.join(map(str, cmd))} exited {result.returncode}, see {log}")
+    return text
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header = Path(os.environ["SIGNOFF_HEADER"])
+    netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    vddc = float(os.environ["SIGNOFF_VDDC"])
+    for path in (header, netlist, ctrl_sim.RTL, DECK):
+        if not path.is_file():
+            raise BenchError(f"{path}: missing")
+    if DECK.read_text() != gen_ramps.deck():
+        raise BenchError(f"{DECK.name} is not what gen_ramps.py types out: run it")
+    folder.mkdir(parents=True, exist_ok=True)
+
+    (folder / "beryl_ctrl_cosim.sv").write_text(ctrl_sim.WRAPPER)
+    run(["iverilog", "-g2012", "-s", "beryl_ctrl_cosim", "-o", VVP, "beryl_ctrl_cosim.sv",
+         str(ctrl_sim.RTL)], folder, "cosim.compile.log")
+    segments = gen_ramps.top_segments()
+    clock, requests = gen_ramps.top_sources(segments)
+    (folder / "top_clock.txt").write_text("\n".join(clock) + "\n")
+    (folder / "top_requests.txt").write_text("\n".join(requests) + "\n")
+
+    lines = guided_op.expand(DECK)
+    circuit, control = guided_op.split_control(lines[1:])
+    deck = folder / "top_cosim.sp"
+    deck.write_text("\n".join([lines[0], f".include {header}", f".include {netlist}"]
+                              + circuit + control + [".end"]) + "\n")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log = run(["ngspice", "-b", deck.name], folder, "top_cosim.log",
+              (ctrl_sim.COSIM_TROUBLE, STOPPED))
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    if ctrl_sim.STARTED not in log:
+        raise BenchError("the d_cosim instance never started icarus, see top_cosim.log")
+
+    values = deck_figures(log)
+    points = time_points(log)
+    record = read_record(folder / gen_ramps.READY_RECORD)
+    ready = ready_figures(record, segments, gen_ramps.top_stop(segments), vddc)
+    cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    for name in DECK_FIGURES:
+        print(f"{name} = {values[name]:.6g}")
+    print(f"ready_err_mv = {ready['ready_err_mv']:.6g}")
+    print(f"ready_count = {ready['ready_count']}")
+    print(f"ready_margin_us = {ready['ready_margin_us']:.6g}")
+    print(f"time_points = {points}")
+    print(f"cpu_s = {cpu:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, guided_op.RunError, KeyError, ValueError, OSError) as err:
+        print(f"top_cosim: {err}", file=sys.stderr)
+        sys.exit(1)

@@ -153,12 +153,16 @@ The rows from inl_mismatch on are the project's own, for the review's cases (doc
 |---|---|
 | cells/ | one hand-written subcircuit a block; beryl_div.sp is typed out by gen_div.py |
 | layout/ | the core's layout script, its PNG script, and the own LU.b and wide-metal rule script |
-| benches/ | ngspice decks, one a figure group; top.sp and inl.sp are typed out by gen_ramps.py |
+| benches/ | ngspice decks, one a figure group; top.sp, inl.sp and model_ramp.sp are typed out by gen_ramps.py |
+| model/ | the behavioural model, its command bench and the long ramp records |
+| rtl/, tb/ | the controller (SystemVerilog), its self-checking bench and its reset test |
+| flow/ | the controller's run through the kit's stock OpenROAD flow |
+| tester/ | the production tester's procedure for the four tap readings |
 | sizing/ | the OTA's cost-function search and the offset split runs |
 | signoff/ | the macro's and the drawn core's configurations, the locked limits (a copy) and the pending list |
 | review/ | the crossing corners' configuration and runner, outside CI |
-| tests/ | short tests of the project's own measurement and generator code |
-| doc/ | design review, sizing record, crossing runs, design failures, the core's layout PNG |
+| tests/ | short tests of the project's own measurement, model, procedure and generator code; planted faults |
+| doc/ | datasheet and its curves, design review, sizing record, crossing runs, model records, design failures |
 
 ## Running
 
@@ -168,11 +172,15 @@ SIGNOFF OPEN means every failure is on signoff/pending.
 
 | command | what it does |
 |---|---|
-| `make check` | the test command: the project's tests, the layout and its rule script, then `signoff run` on signoff/beryl_core.toml and signoff/beryl_tap.toml |
+| `make check` | the test command: the project's tests, the layout and its rule script, the controller's Icarus benches, then `signoff run` on signoff/beryl_core.toml and signoff/beryl_tap.toml |
 | `make layout` | writes build/gds/beryl_ota.gds and build/gds/beryl_bias.gds |
 | `make rules` | layout/rules.py on the drawn core |
+| `make top` | the whole path at tt with the controller in the loop, then each channel's error as a table (`CORNER=slow_cold` for another corner) |
+| `make ctrl` | the controller's self-checking bench and reset test in Icarus |
+| `make ctrl_flow` | the controller through the stock OpenROAD flow, slow and fast corners |
+| `make records` | the model's long ramp records at three corners; writes doc/records.md |
+| `make plots` | the datasheet's curves (doc/plot_*.png) from model, settle and loop runs |
 | `make crossings` | each block's shortest bench at the crossing corners; writes doc/crossings.md |
-| `make top` | the whole path at tt, printing each channel's error |
 | `make sizing` | the OTA sizing search (480 evaluations, seed 1) |
 | `make review` | runs kept outside CI: 200 offset samples and the offset split |
 

@@ -114,3 +114,59 @@ ways, each mended in the script:
   chain now runs from vddc at the bottom to nokb at the top.
 - The first extraction gave 140 and 143 fF at n1 and nm and 60.3 degrees at fast_hot with
   30 pF; narrower n1 and nm tracks with wider spaces give 118 and 115 fF and 60.6 degrees.
+
+## model: bench decks and fits
+- model_follower.sp: after the operating points ran, `setplot noise1` found no plot, since the
+  plot names had moved on; the noise analysis now runs first. A `save` line had also left
+  .noise with no data, and was removed.
+- model_path.sp: a vector made after one `op` is not seen after the next, which makes a new
+  plot; each drop is now printed after its own `op` and the resistance is formed in Python.
+- The path's probe first read (Rs + Ron) as the probed resistance less Rs, which fails when
+  a fault shunts the path below Rs; the model now holds the resistance seen from the OTA's
+  input, whatever it is made of.
+- The noise integral by numerical quadrature came out 3 % low over five decades of 1/f; the
+  model integrates its density in closed form.
+- The first long records started the lag from rest, so the first point stepped by the lag
+  (26 uV of false INL at tt); 40 samples of pre-roll settle it before the record.
+
+## output NMOS fault: a tenth of the width does not bend the output
+The planned circuit fault, the output NMOS at a tenth of its width, left the follower linear:
+model.inl_mv 0.031 mV at tt and 0.048 mV at fast_hot (transistors 0.008 and 0.015 mV), far
+inside the 2 mV row. A fortieth (10 um in one finger) gave 0.154 mV at tt. The first stage's
+gain holds the loop even with the output NMOS in triode at 0.15 V. Only at a hundredth
+(4 um) does the output stage fail to sink the load current with the gate drive it has at the
+bottom: 17.7 mV (model) and 18.1 mV (transistors) at fast_hot, 1.85 mV at slow_cold. The
+planted fault is that one (tests/faults/output_nmos_hundredth.patch). A first layout of the
+tenth with 40 fingers of 1 um left most fingers unstrapped in the extraction; the strap
+code needs 10 um fingers or a different finger count.
+
+## controller: bench and co-simulation
+- ctrl_sim: with d_cosim's default output delay and a 5 ns largest step, ngspice logged
+  'time reversal in Icarus Shim VPI' and 'XSPICE time is behind vtime' at controller output
+  changes. A step longer than the output delay makes d_cosim cut the step back behind a time
+  Icarus has already reached. The bench now uses a 5 ns output delay with a 4 ns largest step
+  and fails on either message.
+- Icarus 13 returned 1 from `$isunknown` on a concatenation whose bits were all known, so the
+  clean RTL showed 3018 unknowns; the reset test now tests the xor reduction `=== 1'bx`.
+- The first reset test ran 5 cycles before reset, and the flops had resolved by then, so an
+  RTL with ready left out of reset passed. Reset is now asserted before the first clock edge.
+- ctrl_flow: check_antennas leaves its report empty when no net fails, so the first reader
+  took a clean run for a missing report. The count now comes from the route log, and the
+  report must be empty exactly when that count is 0.
+
+## top: the controller in the loop
+- With d_cosim's 1 ns output delay and steps up to 100 ns, each output edge cut the step back,
+  the redone step often ended before the edge, and ngspice logged 'behind vtime' and 'time
+  reversal' at the pd, sel, en and ready edges. The controller's clock-to-output delay is
+  113 ns, longer than the largest step, so an output never cuts a step.
+- With that delay, pd falling and en rising at power-up landed in one 36 ns step; d_cosim
+  passes one change a port a step, so en's change cancelled pd's, the macro stayed in
+  power-down and the run stopped in the en level shifter. A time point now sits a quarter
+  cycle after each output edge that another one follows within a step.
+- With a 110 ns delay the bridge edges fell exactly on clock edges, and three of five runs
+  stopped with 'timestep too small' at a bridge edge; the same edge 3 ns later passed. The
+  delay is off the clock's 10 ns grid, each planned output gets a time point 1 ns before it
+  reaches its bridge, and bridge edges are 5 ns. This cure was found by trial; the cause in
+  the simulator is not known.
+- A run cut short printed zeros: meas over a window past the end of the data returns 0 without
+  failing. A run that ends before its stop time now counts as a failed measure.

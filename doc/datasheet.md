@@ -1,0 +1,182 @@
+# BerylTap analog test-access port
+
+BerylTap carries one internal node of a processor die on IHP SG13G2 to a single pad, where a
+production tester digitises it. Eight observed inputs (rail droop, the thermal diode, bias
+points) and a ninth input from the macro's own test divider reach a unity-gain two-stage Miller
+buffer through sg13_hv T-switches with break-before-make drivers. The buffer drives the pad
+(10 pF, 30 pF allowed) with at most 2 mV of integral nonlinearity from 0.15 V to 1.6 V. The
+macro is controlled from the core domain by a small controller (beryl_ctrl) that sequences
+every change of channel and reports when the output is valid.
+
+The buffer's input pair sits in an n-well tied to vdda, not to its common source. The body
+effect raises the pair's threshold by about 0.5 V at the bottom of the range, so the pair
+stays saturated with the input at 0.15 V. The output NMOS runs at low current density, so it
+stays near saturation at 0.15 V and 105 C.
+
+![the drawn OTA (left) and bias (right)](beryl_core.png)
+
+## Pins
+
+| pin | direction | level | function |
+|---|---|---|---|
+| ain0..ain7 | in | 0.15-1.6 V | observed nodes, 1 kohm source or less |
+| tp_hi, tp_lo | in | 0-2.1 V | test divider ends; the tester forces 2.0 V and 0 V and senses both |
+| out | out | 0.15-1.6 V | to the pad, 10 pF (30 pF allowed); high impedance in power-down |
+| ibias | in | 10 uA | bench current, sunk into the macro |
+| ok | out | vddc | the buffer is biased at the selected input; 0 in power-down |
+| sel0..sel2 | in | vddc | channel select; in test mode sel1..sel0 pick the tap |
+| en | in | vddc | a channel is on; with en = 0 the buffer's input is parked at vss |
+| tm | in | vddc | test mode: the tap bus (ch8) is selected |
+| pd | in | vddc | power-down; the macro is also off whenever vddc is absent |
+| vdda, vddc, vss | supply | 3.0-3.6 V, 1.08-1.32 V, 0 V | analog supply, core supply, ground |
+
+The controller beryl_ctrl sits in the core domain and drives sel0..sel2, en, tm and pd.
+
+| port | direction | function |
+|---|---|---|
+| clk | in | tck, 50 MHz |
+| rst_n | in | reset, asserted asynchronously, released on a clock edge |
+| ok | in | from the macro, through two synchroniser stages |
+| req_sel[2:0], req_tm, req_en, req_pd | in | the requested setting, from core registers on clk |
+| sel[2:0], en, tm, pd | out | to the macro's level shifters |
+| ready | out | the output is valid for the requested setting |
+
+## Operating conditions
+
+| condition | min | max | unit |
+|---|---|---|---|
+| vdda | 3.0 | 3.6 | V |
+| vddc | 1.08 | 1.32 | V |
+| junction temperature | 0 | 105 | C |
+| input range for the INL figure | 0.15 | 1.6 | V |
+| input source resistance | | 1 | kohm |
+| pad load | | 30 | pF |
+| bench current (10 Mohm, 5 pF source) | | 10 | uA |
+| tck | | 50 | MHz |
+
+The electrical rows hold for vdda from 3.0 to 3.6 V. Below 3.0 V ok may stay high only while
+the buffer is still biased at the selected input.
+
+## Operation
+
+A request is a new value of req_sel, req_tm, req_en or req_pd. The controller clears ready and
+takes en low at once, holds en low for 4 tck (80 ns), then moves sel, tm and pd, raises en
+again one tck later and starts its settle timer of 96 tck (1.92 us). ready rises when the
+settle timer has run out and the wake timer has too. Each switch also turns off faster than
+it turns on (sw_bbm), so no two inputs are ever connected.
+
+The wake timer (256 tck, 5.12 us) counts only while pd = 0 and the synchronised ok = 1, and it
+is cleared whenever pd = 1 or ok = 0. ok is 0 in power-down, so every wake restarts the count.
+ready falls within 3 tck of ok falling (two synchroniser stages and one register). A request
+for power-down takes effect on the next clock edge. Both timers are parameters of the RTL,
+sized from the extracted settling and wake-up times with at least 1.7 times margin.
+
+With en = 0 and pd = 0 the park switch holds the buffer's input at vss, so the buffer never
+floats, and the largest channel change is a 1.6 V step from park. In test mode (tm = 1) the
+tap bus is selected as ch8 and sel1..sel0 pick tap t1 to t4; while tm = 0 a second park switch
+holds the tap bus at vss. The divider carries no vdda current.
+
+## Power sequencing
+
+The macro is off whenever the core cannot command it. Without vddc the fail-safe shifter gives
+pd = 1 whatever it held before, and pd overrides en, sel and tm in the decoder; the controller
+resets to pd = 1, en = 0. In power-down the bench current is shunted to vss inside the bias,
+every gate is pulled to the rail that turns its device off, and out is high impedance. With
+vdda off, no observed node is loaded, clamped or tied to another, because the outer switch
+devices' well and gate follow the higher of vdda and their input. vdda and vddc may come up in
+either order; ok rises only once vdda is high enough for the selected input.
+
+## Electrical characteristics
+
+@@TABLE@@
+
+## Curves
+
+The curves come from `make plots` (doc/plots.py), which runs the model, settle and loop
+benches with `signoff sim` on the extracted OTA and bias, the rest of the macro as schematics.
+
+![INL of ch0 against input at three corners](plot_inl.png)
+
+The INL curves are the inl bench's ch0 triangle through the whole macro, rising and falling
+halves averaged, less their best-fit line; the dashed curves are the model on the same ramp.
+Every curve stays within 5 uV of its line.
+
+![1 V step up and down from a 1 kohm source into 10 pF](plot_step.png)
+
+![loop gain and phase at 10 pF and 30 pF](plot_loop.png)
+
+![input-referred noise density](plot_noise.png)
+
+## Behavioural model
+
+model/beryl_model.py describes the path from a selected input to the pad as
+
+    out(t) = vin + e(vin) - (Rs + Ron(vin)) Ileak(vin) + lag + n(t)
+
+with the follower's static error e(v) (gain error, offset and the offset that moves with
+common mode) taken from the OTA follower's operating points at 23 levels from 0.11 to 1.64 V,
+denser below 0.4 V. Rs + Ron and Ileak are the path's resistance seen from the buffer's input
+and the leakage through it, from a DC run of the mux. The lag is first order with a time
+constant fitted to a transistor ramp of the follower through the mux, and the noise density
+S(f) = Sw (1 + fc/f) + 4kT Ron is fitted to .noise of the follower. The simulator's devices
+are silent in transient, so the model's noise in a ramp is an estimate from .noise.
+
+The model's parameters come from block benches that the model's command bench (signoff bench
+model) runs at each corner on the same netlists as the sign-off. The same bench runs one
+transistor ramp through the whole macro (ch0, the inl bench's triangle) and compares the
+model with it; no parameter is fitted to that ramp.
+
+| model figure | slow_cold | tt | fast_hot | unit |
+|---|---|---|---|---|
+| model's INL, ch0 triangle (model.inl_mv) | 0.0010 | 0.0019 | 0.0048 | mV |
+| transistors' INL, same ramp | 0.0032 | 0.0028 | 0.0048 | mV |
+| abs(INL_model - INL_transistor) (model.inl_agree_mv) | 0.0021 | 0.0009 | 0.00001 | mV |
+| largest abs(e_model - e_transistor) (model.err_agree_mv) | 0.0058 | 0.0063 | 0.0119 | mV |
+| gain error | 0.0007 | 0.0006 | 0.0004 | % |
+| offset | -0.221 | -0.261 | -0.345 | mV |
+| lag time constant | 35.5 | 33.8 | 35.5 | ns |
+| ramp lag at 76.5 mV/us, model / transistors | 2.716 / 2.722 | 2.584 / 2.588 | 2.713 / 2.718 | mV |
+| path resistance less the source, worst of the range | 1.56 | 0.90 | 0.80 | kohm |
+| leakage through the path, worst of the range | 0.004 | 0.010 | 0.89 | nA |
+| flicker corner | 20.4 | 18.7 | 15.6 | kHz |
+| noise 10 Hz to 1 MHz, model estimate | 15.0 | 15.8 | 19.0 | uVrms |
+
+These are the model bench's figures from `make plots` (`signoff sim signoff/beryl_tap.toml
+model`, the OTA and bias extracted, the mux schematic). The model's 23 levels follow the
+transistors' static error within 12 uV at every corner, against a systematic offset of
+0.22 to 0.34 mV that a model without e(v) would miss. The model's noise lies below the
+whole-macro .noise figure (16.3 uVrms at tt) because it holds the OTA and one switch only.
+
+Long ramp records (4096 points a channel at 2 MS/s, seeded noise) are the model's:
+`make records` writes doc/records.md.
+
+## Tester procedure
+
+Each channel's path is tested on the production tester through the internal test divider, a
+string of 40 equal rppd units between tp_lo and tp_hi. The tester forces tp_lo to 0.0 V and
+tp_hi to 2.0 V and senses both pins, because the string's 27.7 uA drops about 1.4 mV in each
+50 ohm force line. In test mode taps t1 to t4 are routed in turn through the buffer to the pad
+and read. They lie 3, 13, 22 and 32 units above tp_lo, nominally at 0.15, 0.65, 1.10 and
+1.60 V, and their expected voltages are computed from the sensed pin voltages. A least-squares
+line of the readings against them gives the gain and offset of the whole path, and the
+four-tap INL is the largest deviation of a reading from that line.
+
+| rule | limit |
+|---|---|
+| gain | 1 +- 1 % |
+| offset | +- 10 mV |
+| four-tap INL | at most 0.56 mV |
+| readings | rise from t1 to t4 |
+
+Four taps read a bend at the bottom of the range 2 to 2.3 times low: an error e at 0.15 V
+alone leaves residuals of 0.29, -0.39, -0.11 and 0.21 e. The pass limit on the four-tap INL is
+therefore 0.43 of the 2 mV row less the 0.3 mV that the divider's own mismatch can contribute.
+The taps are symmetric about 0.875 V, so a reversed tap decode fits with no residual and a
+gain of -1; the gain, offset and order rules reject it. A missing, repeated or unreadable
+value, or one outside 0 to 2.1 V, is an input error, not a failing part.
+
+`python3 tester/procedure.py FILE` reads `name = value` lines (tap1 to tap4, tp_hi, tp_lo, in
+volts) and prints gain, offset_mv, inl_mv, each failed rule and `part: PASS` or `part: FAIL`.
+It exits 0 for a passing part, 1 for a failing part and 2 for bad input.
+
+@@TESTER_RUN@@
