@@ -97,9 +97,11 @@ had not used) and the plan's later sections. Its cases follow the first table.
 Second round
 ------------
 
-Figures in this table are the worst corner of the CI run recorded in the README (``make
-check`` on a clean clone, 2026-12-25), with the extracted OTA and bias and the other blocks as
-schematics, unless the entry says otherwise.
+Figures in this table are the worst corner of a CI run (``make check`` on a clean clone,
+2026-12-25), with the extracted OTA and bias and the other blocks as schematics, unless the
+entry says otherwise. Entries R3 to R10 and DR12 were recorded from the run before the model
+and the controller were added; the CI run of a7c0041, recorded in the README, gives the same
+figures for them; taps is now read with the controller in the loop.
 
 .. list-table::
    :header-rows: 1
@@ -150,7 +152,7 @@ schematics, unless the entry says otherwise.
      - gap
      - top reads each tap in test mode (tp_hi = 2.0 V, tp_lo = 0 V) and prints each reading's
        error from its ratio, 3, 13, 22 and 32 of 40, using tp_hi and tp_lo at the pins.
-     - Row taps: 0.35 mV at fast_hot.
+     - Row taps: 0.34 mV at fast_hot, with the controller in the loop.
    * - DR12
      - ok sensed only the bench current, so it rose at vdda ~1.2 V on a slow supply ramp,
        long before the OTA could follow a 1.6 V input.
@@ -171,7 +173,7 @@ schematics, unless the entry says otherwise.
        neighbouring lines), and the bench drives the selected channel's neighbour. The first
        run showed the tap bus at up to 1.9 V; a tap park switch now holds it at vss while
        tm = 0.
-     - Stretch row xtalk_stretch: -90.9 dB at fast_hot; top prints tapbus_max_mv, 0.32 mV at
+     - Stretch row xtalk_stretch: -90.9 dB at fast_hot; top prints tapbus_max_mv, 0.30 mV at
        tt.
    * - R10
      - The pair's 167 um in 17 fingers cannot be cut into equal common-centroid units.
@@ -189,9 +191,9 @@ schematics, unless the entry says otherwise.
        lag. Project row model_err_agree holds the largest abs(e_model - e_transistor) over the
        unfitted ch0 triangle to 0.03 mV, which the identity model misses by the 0.22 to
        0.34 mV systematic offset.
-     - Rows model_agree, model_err_agree and model_inl (bench model). Before the CI run,
-       ``signoff sim ... model`` gave model_err_agree 0.0058, 0.0063 and 0.0119 mV at
-       slow_cold, tt and fast_hot. Fault output_nmos_hundredth bends the output below 0.2 V:
+     - Rows model_agree, model_err_agree and model_inl (bench model). In the CI run of
+       a7c0041, model_err_agree is 0.0058, 0.0063 and 0.0119 mV at slow_cold, tt and
+       fast_hot. Fault output_nmos_hundredth bends the output below 0.2 V:
        model.inl_mv 17.7 mV against 18.1 mV from the transistors at fast_hot, so model_inl
        fails; model_err_agree rises to 0.76 mV there. The output NMOS at a tenth of its width,
        the plan's example, moves model.inl_mv only from 0.002 to 0.031 mV at tt (0.048 mV at
@@ -225,4 +227,5 @@ schematics, unless the entry says otherwise.
        against 443 s and 22,663 points without the controller, so the 5 min aim is missed.
        73 % of the points fall in the 0.6 us after each of the 13 control changes, where the
        shifters, decoder and switch drivers switch; the ramps take 3,156. slow_cold and
-       fast_hot took 397 and 367 s. The bench keeps its 20 min limit.
+       fast_hot took 397 and 367 s; inside the CI run of a7c0041, which shares the machine,
+       505, 501 and 472 s at tt, slow_cold and fast_hot. The bench keeps its 20 min limit.

@@ -70,16 +70,17 @@ same GDS: no violation in either cell.
 ## Results
 
 The limits are the specification's (signoff/beryl_tap.limits.toml). All figures below come
-from one run, `make check` through `.ci/run` on a clean clone (2026-12-25): `signoff run
-signoff/beryl_core.toml`, verdict SIGNOFF PASS, and `signoff run signoff/beryl_tap.toml`,
-verdict SIGNOFF OPEN. Each corner is the bench's worst over its channels or cases. No figure
-is from the model, which is not built yet.
+from one run, `make check` through `.ci/run` on a clean clone of commit a7c0041
+(2026-12-25): `signoff run signoff/beryl_core.toml`, verdict SIGNOFF PASS, and `signoff run
+signoff/beryl_tap.toml`, verdict SIGNOFF OPEN (52 of 53 rows met, the one miss on
+signoff/pending). Each corner is the bench's worst over its channels or cases.
 
 The source column says what was simulated. "extracted" is the drawn OTA and bias alone from
 their extracted netlists (loop, slew, offset and inl_dc benches). "core" is the whole macro
 with the extracted OTA and bias and every other block as its schematic; signoff prints such
 rows as met on the schematic, because the mux and the rest are not drawn. "schematic" rows
-involve no drawn cell.
+involve no drawn cell. "model" rows compare the behavioural model with a core ramp; "RTL" and
+"flow" rows are the controller's.
 
 | row | limit | tt | slow_cold | fast_hot | unit | source |
 |---|---|---|---|---|---|---|
@@ -90,16 +91,28 @@ involve no drawn cell.
 | noise | at most 100 | 16.3 |  |  | uVrms | core |
 | idd_on | at most 260 | 142.5 |  |  | uA | core |
 | idd_pd | at most 1.0 |  |  | 0.029 | uA | core |
-| function_tt | at most 5.0 | 1.71 |  |  | mV | core |
-| function | at most 5.0 | 1.71 | 1.79 | 1.87 | mV | core |
+| model_agree | at most 0.3 | 8.9e-04 | 2.1e-03 | 1.3e-05 | mV | model |
+| function_tt | at most 5.0 | 1.71 |  |  | mV | core, controller in the loop |
+| function | at most 5.0 | 1.71 | 1.79 | 1.88 | mV | core, controller in the loop |
 | wakeup | at most 10 | 1.29 | 1.40 | 1.14 | us | core |
+| ctrl_bench | at most 0 | 0 |  |  |  | RTL |
+| ctrl_reset | at most 0 | 0 |  |  |  | RTL |
+| ctrl_route | at most 0 | 0 |  |  |  | flow |
+| ctrl_setup | at least 0 | 14.17 (slow and fast) |  |  | ns | flow |
+| ctrl_hold | at least 0 | 0.114 (slow and fast) |  |  | ns | flow |
 | inl_slow_stretch | at most 0.5 |  | 3.2e-03 |  | mV | core |
 | xtalk_stretch | at most -80 | -91.0 | -90.9 | -90.9 | dB | core, estimated coupling |
+| model_err_agree | at most 0.03 | 6.3e-03 | 5.8e-03 | 0.0119 | mV | model |
+| model_inl | at most 2.0 | 1.9e-03 | 1.0e-03 | 4.8e-03 | mV | model |
+| ready_err | at most 5.0 | 1.77 | 1.79 | 1.98 | mV | core, controller in the loop |
+| ready_count | exactly 13 | 13 | 13 | 13 |  | core, controller in the loop |
+| ready_margin | at least 0 | 0.155 | 0.155 | 0.155 | us | core, controller in the loop |
+| ctrl_gate | at most 0 | 0 (901 cycles) |  |  |  | RTL and control path schematic |
 | inl_mismatch | at most 2.0 | worst 3.0e-03 of 30 samples |  |  | mV | extracted |
 | slew_up | at least 2.0 | 3.23 | 2.93 | 3.59 | V/us | extracted |
 | slew_down | at least 2.0 | 3.28 | 2.98 | 3.64 | V/us | extracted |
 | gain_low | at least 60 | 79.2 | 80.7 | 74.8 | dB | extracted |
-| taps | at most 5.0 | 0.26 | 0.22 | 0.35 | mV | core |
+| taps | at most 5.0 | 0.26 | 0.22 | 0.34 | mV | core, controller in the loop |
 | ok_means_path | at most 5.0 | 0.21 | 0.17 | 0.31 | mV | core |
 | div_match | at most 0.5 | worst 0.30 of 30 samples |  |  | mV | schematic |
 | vddc_loss_idd | at most 1.0 | 7.1e-03 | 6.4e-03 | 0.029 | uA | core |
@@ -126,26 +139,35 @@ involve no drawn cell.
 | dec_truth | at most 0 | 0 | 0 | 0 |  | schematic |
 | pdls_failsafe | at most 10 | 0.463 | 0.351 | 0.592 | us | schematic |
 
-The rows from inl_mismatch on are the project's own, for the review's cases (doc/design_review.rst).
+The rows from model_err_agree on are the project's own: the model's, the controller's and the
+review's cases (doc/design_review.rst). ctrl_gate_cycles (at least 800) holds the number of
+cycles ctrl_gate compares, 901.
 
 - Not met: neg_input_current at fast_hot (349 nA against 10 nA): an off outer NMOS with its
   gate at vss conducts once its terminal is 0.3 V below vss; doc/failures.md has three
-  attempts. It is on signoff/pending.
-- Not measured yet, on signoff/pending: model_agree (no behavioural model), ctrl_bench,
-  ctrl_reset, ctrl_route, ctrl_setup, ctrl_hold (no controller).
+  attempts. It is on signoff/pending with its best figure.
+- Planted faults, each caught in the same run: shunt_pullup_strong by shunt_after_break,
+  output_nmos_hundredth (the output NMOS at a hundredth of its width) by model_inl (17.7 mV at
+  fast_hot), ctrl_wake_not_cleared (the wake timer not cleared by pd) by ctrl_bench, and in
+  signoff/beryl_core.toml pair_well_on_tail by LVS.
 - The output NMOS keeps 8 mV of saturation margin at 0.15 V and fast_hot, short of the 30 mV
   aimed for; the kit's Vdsat floors near 0.13 V at 105 C (doc/failures.md). The loop gain there
   is held by the row gain_low.
 - xtalk: the mux's coupling capacitance is an estimate (1 fF from each input line to vin, 3 fF
   between neighbours); the bench drives the selected channel's neighbour.
-- Printed by benches that no row judges: top prints each channel's lag term (1.68 mV at tt), the
-  smallest break-before-make gap (51 ns at tt) and the tap bus's largest level while tm = 0
-  (0.32 mV at tt, `signoff sim signoff/beryl_tap.toml top --corner tt`).
-- The crossing corners (doc/crossings.md, `make crossings`, 74 runs) meet every row they run.
-- top takes about 10 min of wall time a corner inside CI, where it shares the machine with the
-  other benches, and 7 min 39 s of CPU at tt when run alone with other work on the machine
-  (`signoff sim ... top --corner tt`). The whole of CI took 845 s on a clean clone (`ci time`
-  printed by .ci/run; an earlier run of the same sources took 948 s).
+- Printed by benches that no row judges: top prints each channel's lag term (1.68 mV at tt,
+  1.84 mV at fast_hot, over the 1.5 mV that the plan gave it), the smallest
+  break-before-make gap (51 ns at tt) and the tap bus's largest level while tm = 0 (0.30 mV
+  at tt).
+- The crossing corners (doc/crossings.md, `make crossings`, 74 runs) meet every row they run;
+  they were run before the controller and the model were added, which they do not cover.
+- top runs the controller in d_cosim with its clock in bursts. It took 505, 501 and 472 s of
+  CPU at tt, slow_cold and fast_hot inside CI (21,922 time points at tt), and 445 to 467 s at
+  tt alone, short of the 5 min aim: most time points fall just after the 13 control changes,
+  where the shifters, decoder and switch drivers switch. The whole of CI took 1098 s on the
+  clean clone (`ci time` printed by .ci/run).
+- Long ramp records (4096 points a channel at three corners, seeded noise) are the model's:
+  doc/records.md, worst INL with noise 0.079 mV at fast_hot.
 
 ## Layout of the repository
 
@@ -184,7 +206,8 @@ SIGNOFF OPEN means every failure is on signoff/pending.
 | `make sizing` | the OTA sizing search (480 evaluations, seed 1) |
 | `make review` | runs kept outside CI: 200 offset samples and the offset split |
 
-.ci/run installs what it uses and calls `make check`.
+.ci/run installs what it uses (pytest, numpy, scipy, matplotlib and klayout in a venv) and
+calls `make check`.
 
 ## Simulation notes
 
@@ -193,3 +216,8 @@ OSDI devices. Transient benches therefore start from 0 V with the supplies rampe
 (`uic`) and measure after power-up; inl averages a rising and a falling ramp on each channel
 (benches/inl_fit.py); noise and xtalk take their operating point from a power-up transient
 through .nodeset lines (benches/guided_op.py). doc/failures.md has the history.
+
+top runs the controller (rtl/beryl_ctrl.sv, compiled by Icarus into each run's folder) inside
+ngspice through d_cosim, its clock and requests as digital sources. The controller's outputs
+reach the macro 113 ns after their clock edge, longer than the largest analog step, because a
+shorter delay made d_cosim and Icarus lose step (doc/failures.md).

@@ -88,7 +88,47 @@ either order; ok rises only once vdda is high enough for the selected input.
 
 ## Electrical characteristics
 
-@@TABLE@@
+All figures come from the CI run of commit a7c0041 (`make check` on a clean clone,
+2026-12-25, `signoff run signoff/beryl_tap.toml`). Typical is tt (3.3 V, 27 C); min and max
+are over tt, slow_cold (ss, 3.0 V, 0 C) and fast_hot (ff, 3.6 V, 105 C). The source says what
+was simulated: extracted (the drawn OTA and bias alone, from their extracted netlists), core
+(the whole macro with the extracted OTA and bias, the mux, shifters, decoder and divider as
+schematics with estimated wire loads), schematic (no drawn cell), or model.
+
+| parameter | condition | min | typ | max | unit | source |
+|---|---|---|---|---|---|---|
+| INL | 0.15-1.6 V, 10 pF, worst of 9 channels | 0.0028 | 0.0028 | 0.0050 | mV | core |
+| INL under mismatch | OTA follower, dc sweep, worst of 30 samples | | 0.0030 | | mV | extracted |
+| input offset | sigma of 30 mismatch samples, 0.9 V | | 0.57 | | mV | extracted |
+| gain error | ch0 | 0.0004 | 0.0006 | 0.0007 | % | model |
+| systematic offset | ch0 | -0.345 | -0.261 | -0.221 | mV | model |
+| whole-path error | 0.15-1.6 V ramp in 34 us, every channel, controller in the loop | 1.71 | 1.71 | 1.88 | mV | core |
+| error while ready is high | every channel and tap reading | 1.77 | 1.77 | 1.98 | mV | core |
+| tap reading error | four taps against their ratios | 0.22 | 0.26 | 0.34 | mV | core |
+| settling, 1 V step to 1 mV | 1 kohm source, 10 pF, worst of six steps | 0.386 | 0.412 | 0.465 | us | core |
+| slew rate, rising / falling | follower, 10 pF | 2.93 / 2.98 | 3.23 / 3.28 | 3.59 / 3.64 | V/us | extracted |
+| phase margin | 10 pF | 76.0 | 81.9 | 86.3 | deg | extracted |
+| phase margin | 30 pF | 60.6 | 67.4 | 72.5 | deg | extracted |
+| loop gain at 0.15 V | 10 Hz, 30 pF | 74.8 | 79.2 | 80.7 | dB | extracted |
+| input-referred noise | 10 Hz-1 MHz, ch0 at 0.9 V | | 16.3 | | uVrms | core |
+| supply current, enabled | 3.3 V, 27 C | | 142.5 | | uA | core |
+| supply current, power-down | 3.6 V, 105 C | | | 0.029 | uA | core |
+| wake-up | pd released to out within 1 mV | 1.14 | 1.29 | 1.40 | us | core |
+| crosstalk from an off channel | 1 MHz, estimated wire coupling | -91.0 | -91.0 | -90.9 | dB | core |
+| switch on-resistance | worst of 0.15, 0.9, 1.6 V | 0.80 | 0.89 | 1.53 | kohm | schematic |
+| switch break-before-make gap | turn-on less turn-off delay | 42.3 | 49.3 | 58.9 | ns | schematic |
+| charge drawn at a break | 5 pF node behind 3 kohm | 0.0035 | 0.0102 | 0.0181 | pC | schematic |
+| level shifter delay, rising / falling | vddc to vdda | 0.90 / 3.58 | 1.07 / 3.66 | 1.57 / 4.89 | ns | schematic |
+| shift of an unpowered observed node | vdda at 0 V, 0.9 V behind 100 kohm | 0.0020 | 0.0020 | 0.0275 | mV | core |
+| current into a -0.3 V input on an off channel | | 0.30 | 4.55 | 349 | nA | core |
+| output error at ok rising | vdda ramped in 100 us, 1.6 V input | 0.17 | 0.21 | 0.31 | mV | core |
+| pd after vddc is lost | fail-safe shifter, to 90 % of vdda | 0.35 | 0.46 | 0.59 | us | schematic |
+| controller setup / hold slack | stock OpenROAD flow, slow and fast corners, 5 % derate, 20 ns | | 14.17 / 0.114 | | ns | flow |
+
+Not met: the current into an input driven to -0.3 V on an off channel reaches 349 nA at
+fast_hot against the specification's 10 nA; the selected channel moves by less than 0.15 uV
+meanwhile. An off outer NMOS with its gate at vss conducts once its terminal is 0.3 V below
+vss, and only a gate driver that follows min(vss, a) would remove it (doc/failures.md).
 
 ## Curves
 
@@ -179,4 +219,8 @@ value, or one outside 0 to 2.1 V, is an input error, not a failing part.
 volts) and prints gain, offset_mv, inl_mv, each failed rule and `part: PASS` or `part: FAIL`.
 It exits 0 for a passing part, 1 for a failing part and 2 for bad input.
 
-@@TESTER_RUN@@
+Fed once with the four tap readings of the whole-macro bench at tt (the CI run above, core,
+controller in the loop: 0.150907, 0.650218, 1.09961 and 1.59893 V with tp_hi 1.99863 V and
+tp_lo 1.3645 mV as sensed), the procedure gives gain 1.000005, offset -0.256 mV and a
+four-tap INL of 0.005 mV, and passes the part. The bench prints six significant digits, so
+the INL here is at the readings' resolution.
