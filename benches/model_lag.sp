@@ -1,35 +1,10 @@
 BerylTap model: ch0 through the mux into the OTA follower, a ramp at the inl bench's rate
 
 .include ../cells/beryl_mux.sp
+.include ota_rig.inc
+.include mux_ch0.inc
 
-vdda vdda 0 {vdd}
-vddc vddc 0 {vddc}
-
-ibench 0 ibias dc 10u
-rbench ibias 0 10meg
-cbench ibias 0 5p
-
-vpd pds 0 0
-rpd pds pd 2k
-cpd pd 0 50f
-vpdb pdbs 0 {vdd}
-rpdb pdbs pdb 2k
-cpdb pdb 0 50f
-
-xbias ibias vbp sense ok pd pdb vdda vddc 0 beryl_bias
 xota vin out out vbp sense pd pdb vdda 0 beryl_ota
-
-* ch0 selected and enabled at vdda levels
-vs0 s0 0 0
-vs0b s0b 0 {vdd}
-vs1 s1 0 0
-vs1b s1b 0 {vdd}
-vs2 s2 0 0
-vs2b s2b 0 {vdd}
-ven en 0 {vdd}
-venb enb 0 0
-vtm tm 0 0
-vtmb tmb 0 {vdd}
 xmux ain0 ain1 ain2 ain3 ain4 ain5 ain6 ain7 t1 t2 t3 t4 vin
 + s0 s0b s1 s1b s2 s2b en enb tm tmb pd pdb vdda 0 beryl_mux
 xdiv tp_hi tp_lo t1 t2 t3 t4 0 beryl_div

@@ -4,17 +4,9 @@ BerylTap model: ch0's path through the mux, on-resistance and leakage at each le
 
 vdda vdda 0 {vdd}
 
-* decoder inputs at vdda levels: ch0 selected, enabled
-vs0 s0 0 0
-vs0b s0b 0 {vdd}
-vs1 s1 0 0
-vs1b s1b 0 {vdd}
-vs2 s2 0 0
-vs2b s2b 0 {vdd}
-ven en 0 {vdd}
-venb enb 0 0
-vtm tm 0 0
-vtmb tmb 0 {vdd}
+.include mux_ch0.inc
+
+* power-down released
 vpd pd 0 0
 vpdb pdb 0 {vdd}
 

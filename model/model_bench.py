@@ -128,7 +128,7 @@ def compare(model, time, vin, vout):
 
 
 def main(folder):
-    corner = os.environ.get("SIGNOFF_CORNER", "unknown")
+    corner = os.environ["SIGNOFF_CORNER"]
     temp = float(os.environ["SIGNOFF_TEMP"])
     levels, error, freqs, density = follower(folder)
     rpath, leak = path(folder, levels)

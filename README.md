@@ -61,6 +61,9 @@ divider are not drawn and stay schematics with estimated wire loads and coupling
 | beryl_ota | 140.7 x 77.7 um | 10,930 um2 | 537 fF |
 | beryl_bias | 64.2 x 55.1 um | 3,535 um2 | 212 fF |
 
+Areas are those signoff prints, and the extracted wiring is the sum of the capacitors in each
+cell's extraction, both from the CI run of b93d84a (`signoff run signoff/beryl_core.toml`).
+
 signoff/beryl_core.toml checks both cells with the kit's DRC (zero errors) and LVS (match),
 extracts their capacitance, and holds the phase margin on the extracted cells alone; its
 fault (tests/faults/pair_well_on_tail.patch, the pair's well tied to the common source) is

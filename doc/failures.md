@@ -136,7 +136,9 @@ inside the 2 mV row. A fortieth (10 um in one finger) gave 0.154 mV at tt. The f
 gain holds the loop even with the output NMOS in triode at 0.15 V. Only at a hundredth
 (4 um) does the output stage fail to sink the load current with the gate drive it has at the
 bottom: 17.7 mV (model) and 18.1 mV (transistors) at fast_hot, 1.85 mV at slow_cold. The
-planted fault is that one (tests/faults/output_nmos_hundredth.patch). A first layout of the
+planted fault is that one (tests/faults/output_nmos_hundredth.patch). A park gate with en and
+enb swapped (park on while ch0 is on) was tried as well: it divides the input to a gain of
+0.22 but leaves only 0.64 mV of INL at tt, so it does not fail model_inl either. A first layout of the
 tenth with 40 fingers of 1 um left most fingers unstrapped in the extraction; the strap
 code needs 10 um fingers or a different finger count.
 
