@@ -1,22 +1,34 @@
 CONFIG := signoff/beryl_tap.toml
-PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
 CORNER ?= tt
 SIZING_EVALS ?= 480
 SIZING_SEED ?= 1
 SIZING_WORKERS ?= 2
 
-.PHONY: all top netlists layout rules test signoff check sizing review crossings ctrl ctrl_flow \
+# the benches' post scripts and command benches call python3: the venv's comes first
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all venv top netlists layout rules test signoff check sizing review crossings ctrl ctrl_flow \
 	records plots clean
 
 all: check
 
+# pinned python packages (requirements.txt) in build/venv
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
+
 # the whole path at one corner, then each channel's error as a table
-top: netlists layout
+top: venv netlists layout
 	rm -rf build/top
 	signoff sim $(CONFIG) top --corner $(CORNER) --out build/top
 	$(PYTHON) benches/top_table.py build/top
 
-netlists:
+netlists: venv
 	$(PYTHON) cells/gen_div.py
 	$(PYTHON) benches/gen_ramps.py
 
@@ -25,10 +37,10 @@ layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/beryl_core.py
 
 # own measure of the kit's LU.b and wide-metal spacing on the drawn core
-rules: layout
+rules: venv layout
 	$(PYTHON) layout/rules.py build/gds/beryl_ota.gds build/gds/beryl_bias.gds
 
-test: netlists
+test: venv netlists
 	$(PYTHON) -m pytest -q tests
 
 # prints the list of what is not met or not built yet, then runs the sign-off of the drawn
@@ -58,27 +70,27 @@ ctrl_flow: netlists layout
 
 # long ramp records of every channel from the model at three corners, outside CI;
 # writes doc/records.md
-records: netlists layout
+records: venv netlists layout
 	$(PYTHON) model/records.py build/records --doc doc/records.md
 
 # the datasheet's curves from model, settle and loop runs, outside CI (the core's layout
 # PNG is layout/plot_core.py's)
-plots: netlists layout
+plots: venv netlists layout
 	$(PYTHON) doc/plots.py build/plots
 
-sizing:
+sizing: venv
 	$(PYTHON) sizing/size_ota.py build/sizing --evaluations $(SIZING_EVALS) \
 		--seed $(SIZING_SEED) --workers $(SIZING_WORKERS)
 
 # runs kept outside CI: 200 offset samples and the pair-only and mirror-only split (DR2)
-review: layout
+review: venv layout
 	signoff sim $(CONFIG) offset --corner tt --samples 200 --out build/review/offset
 	$(PYTHON) sizing/offset_split.py build/offset_split --group pair --samples 200 --workers 2
 	$(PYTHON) sizing/offset_split.py build/offset_split --group mirror --samples 200 --workers 2
 
 # each block's shortest bench at the crossing corners (review/crossings.toml), outside CI;
 # writes doc/crossings.md from what signoff printed
-crossings: netlists layout
+crossings: venv netlists layout
 	$(PYTHON) review/crossings.py build/crossings --doc doc/crossings.md
 
 clean:
