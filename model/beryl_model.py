@@ -78,10 +78,18 @@ class BerylModel:
         self.rpath = PchipInterpolator(levels, self.p.rpath, extrapolate=False)
         self.leak = PchipInterpolator(levels, self.p.leak, extrapolate=False)
 
+    @property
+    def range(self):
+        """Inputs the model covers, V: the follower's lowest and highest operating points."""
+        return self.p.levels[0], self.p.levels[-1]
+
     def static(self, vin):
         vin = np.asarray(vin, float)
-        if np.any(vin < self.p.levels[0] - 1e-9) or np.any(vin > self.p.levels[-1] + 1e-9):
-            raise ModelError(f"input {vin.min():.3f} to {vin.max():.3f} V outside the levels")
+        low, high = self.range
+        if np.any(vin < low - 1e-9) or np.any(vin > high + 1e-9):
+            raise ModelError(f"input {vin.min():.3f} to {vin.max():.3f} V is outside the "
+                             f"model's range, {low:.3f} to {high:.3f} V at {self.p.corner}: "
+                             "e(v) is known only between the follower's operating points")
         vin = np.clip(vin, self.p.levels[0], self.p.levels[-1])
         return vin + self.error(vin) - self.rpath(vin) * self.leak(vin)
 

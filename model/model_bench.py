@@ -101,24 +101,45 @@ def transistor_ramp(folder):
     return ramp[:, 0], ramp[:, 1], ramp[:, 2]
 
 
-def halves(time, vin, vout):
-    """Static curve of the triangle on the inl grid: mean of its rising and falling halves."""
-    time_us = time * 1e6
+def windows():
+    """The triangle's rising and falling halves in us, each after its settling time."""
     start = inl_fit.timeline.channel_start(0, inl_fit.timeline.INL_PERIOD) + \
         inl_fit.timeline.INL_START
     top = start + inl_fit.timeline.INL_HALF
     settle = inl_fit.timeline.INL_SETTLE
-    up = inl_fit.half(time_us, vin, vout, start + settle, top)
-    down = inl_fit.half(time_us, vin, vout, top + settle, top + inl_fit.timeline.INL_HALF)
+    return (start + settle, top), (top + settle, top + inl_fit.timeline.INL_HALF)
+
+
+def halves(time, vin, vout):
+    """Static curve of the triangle on the inl grid: mean of its rising and falling halves."""
+    time_us = time * 1e6
+    up, down = (inl_fit.half(time_us, vin, vout, *window) for window in windows())
     levels, static, lag = inl_fit.static_curve(up, down)
     return levels, static, float(np.mean(lag))
+
+
+def pointwise_mv(time, vin, vout_model, vout_transistor):
+    """Largest |model - transistors| at each time point of each half, inside the span; the
+    halves are not averaged, so a lag of the wrong size shows."""
+    time_us = time * 1e6
+    worst = []
+    for low, high in windows():
+        pick = (time_us >= low) & (time_us <= high) & (vin >= SPAN[0]) & (vin <= SPAN[1])
+        if pick.sum() < inl_fit.MIN_POINTS:
+            raise BenchError(f"only {pick.sum()} samples from {low:.2f} to {high:.2f} us")
+        worst.append(float(np.max(np.abs(vout_model[pick] - vout_transistor[pick]))) * 1000)
+    return worst
 
 
 def compare(model, time, vin, vout):
     """The model and the transistors on the same ramp, each reduced as the inl bench does."""
     levels, static_t, lag_t = halves(time, vin, vout)
-    _, static_m, lag_m = halves(time, vin, model.respond(time, vin))
+    vout_model = model.respond(time, vin)
+    _, static_m, lag_m = halves(time, vin, vout_model)
+    rise, fall = pointwise_mv(time, vin, vout_model, vout)
     return {
+        "agree_rise_mv": rise,
+        "agree_fall_mv": fall,
         "inl_mv": inl_fit.inl_mv(levels, static_m),
         "inl_transistor_mv": inl_fit.inl_mv(levels, static_t),
         "err_agree_mv": float(np.max(np.abs(static_m - static_t))) * 1000,

@@ -38,12 +38,15 @@ def parameters_of(corner, folder, config, reuse=False):
     return Parameters.load(found[0])
 
 
-def record(model, rng):
+def record(model, rng, span=SPAN):
     """One channel: gain, offset and INL of the noisy record and of the noiseless one."""
-    step = (SPAN[1] - SPAN[0]) / (POINTS - 1)
+    low, high = span
+    if not low < high:
+        raise ModelError(f"ramp from {low} to {high} V does not rise")
+    step = (high - low) / (POINTS - 1)
     count = PRE_ROLL + POINTS
     time = np.arange(count) / RATE
-    vin = SPAN[0] + step * (np.arange(count) - PRE_ROLL)
+    vin = low + step * (np.arange(count) - PRE_ROLL)
     clean = model.respond(time, vin)[PRE_ROLL:]
     noisy = clean + model.noise(POINTS, RATE, rng)
     vin = vin[PRE_ROLL:]
@@ -52,13 +55,13 @@ def record(model, rng):
     return gain, offset, inl, inl_clean
 
 
-def table(results, command):
+def table(results, command, span=SPAN):
     lines = ["# Model records", "",
              f"Made by `{command}` from the model's parameters at each corner, which the "
              "model bench made with `signoff sim` on the extracted core (`make records` runs "
              "both). The figures are the model's, not the transistors'. Each channel is a "
              "record of "
-             f"{POINTS} points of a {SPAN[0]} to {SPAN[1]} V ramp at {RATE / 1e6:g} MS/s, with "
+             f"{POINTS} points of a {span[0]} to {span[1]} V ramp at {RATE / 1e6:g} MS/s, with "
              "seeded noise drawn from the density fitted to .noise (an estimate, since the "
              "simulator's devices are silent in transient). Every channel carries ch0's path "
              "parameters, so the channels differ in their noise draw only.", "",
@@ -78,6 +81,8 @@ def main(argv):
     parser.add_argument("--corners", nargs="+", default=["tt", "slow_cold", "fast_hot"])
     parser.add_argument("--config", default="signoff/beryl_tap.toml")
     parser.add_argument("--doc", type=Path, required=True, help="markdown file to write")
+    parser.add_argument("--span", nargs=2, type=float, default=list(SPAN), metavar=("LOW", "HIGH"),
+                        help="ramp of each record, V (inside the model's range)")
     parser.add_argument("--reuse", action="store_true",
                         help="take the parameters of an earlier run in the folder")
     args = parser.parse_args(argv)
@@ -86,9 +91,9 @@ def main(argv):
     results = {}
     for corner in args.corners:
         model = BerylModel(parameters_of(corner, args.folder.resolve(), args.config, args.reuse))
-        results[corner] = [record(model, rng) for _ in range(CHANNELS)]
+        results[corner] = [record(model, rng, args.span) for _ in range(CHANNELS)]
     command = " ".join(["python3 model/records.py"] + argv)
-    args.doc.write_text(table(results, command))
+    args.doc.write_text(table(results, command, args.span))
     print(f"wrote {args.doc}")
 
 

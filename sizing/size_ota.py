@@ -6,7 +6,7 @@ based on Spice simulations" (sections 2 to 4: a near-open-loop bench and a follo
 measurement, bounded design variables and a cost function) and scores each point with equation 1
 of "UCAF - a framework for analog integrated circuit analysis and design": weighted objectives plus
 weighted, normalised constraint violations. The heuristic is differential evolution, a population
-method of the same family as UCAF's genetic algorithm.
+method of the same family as UCAF's genetic algorithm, from scipy.optimize.
 """
 
 import argparse
@@ -14,11 +14,13 @@ import concurrent.futures
 import json
 import math
 import os
-import random
 import re
 import subprocess
 import sys
 from pathlib import Path
+
+import numpy as np
+from scipy import optimize
 
 ROOT = Path(__file__).resolve().parent.parent
 OTA_CELL = ROOT / "cells" / "beryl_ota.sp"
@@ -179,7 +181,7 @@ def decode(vector):
     sizes = {}
     for value, (name, low, high, integer) in zip(vector, VARIABLES):
         value = min(max(value, low), high)
-        sizes[name] = int(round(value)) if integer else value
+        sizes[name] = int(round(value)) if integer else float(value)
     return sizes
 
 
@@ -353,57 +355,58 @@ def evaluate(job):
             "cost": cost(figures, area), "unmet": unmet(figures)}
 
 
-# differential evolution, rand/1/bin, one generation evaluated in parallel
+# differential evolution (scipy), rand/1/bin, one generation evaluated in parallel
+
+class Generations:
+    """The search's map: runs a generation's points, in parallel, and keeps every outcome."""
+
+    def __init__(self, evaluator, workers, run_dir):
+        self.evaluator, self.workers, self.run_dir = evaluator, workers, str(run_dir)
+        self.history = []
+
+    def __call__(self, _objective, vectors):
+        first = len(self.history)
+        jobs = [(first + number, decode(vector), self.run_dir) for number, vector in enumerate(vectors)]
+        if self.workers == 1:
+            outcomes = [self.evaluator(job) for job in jobs]
+        else:
+            with concurrent.futures.ProcessPoolExecutor(max_workers=self.workers) as pool:
+                outcomes = list(pool.map(self.evaluator, jobs))
+        self.history.extend(outcomes)
+        return [outcome["cost"] for outcome in outcomes]
+
+
+def _unused(_vector):
+    raise RuntimeError("design points are evaluated through Generations")
+
 
 def search(evaluations, seed, workers, run_dir, population=16, weight=0.6, crossover=0.9, start=None, log=None,
            evaluator=evaluate):
     if evaluations < 2 * population:
         raise ValueError(f"{evaluations} evaluations is fewer than two generations of {population}")
     log = log or (lambda text: print(text, flush=True))
-    generator = random.Random(seed)
     bounds = [(low, high) for _, low, high, _ in VARIABLES]
-    members = [[generator.uniform(low, high) for low, high in bounds] for _ in range(population)]
+    integer = [flag for *_, flag in VARIABLES]
+    draw = np.random.default_rng(seed)
+    members = np.array([[draw.uniform(low, high) for low, high in bounds] for _ in range(population)])
+    members[:, integer] = np.round(members[:, integer])
     if start is not None:
         members[0] = [float(start[name]) for name, *_ in VARIABLES]
-    count = 0
-    history = []
+    generations = Generations(evaluator, workers, run_dir)
 
-    def run(vectors):
-        nonlocal count
-        jobs = [(count + number, decode(vector), str(run_dir)) for number, vector in enumerate(vectors)]
-        count += len(jobs)
-        with concurrent.futures.ProcessPoolExecutor(max_workers=workers) as pool:
-            outcomes = list(pool.map(evaluator, jobs))
-        history.extend(outcomes)
-        return outcomes
+    def report(intermediate_result):
+        best = min(generations.history, key=lambda outcome: outcome["cost"])
+        log(f"generation {len(generations.history) // population - 1}: {len(generations.history)} evaluations, "
+            f"best cost {best['cost']:.4f} (eval {best['index']})")
 
-    scores = run(members)
-    generation = 0
-    while count + population <= evaluations:
-        generation += 1
-        trials = []
-        for target in range(population):
-            a, b, c = generator.sample([index for index in range(population) if index != target], 3)
-            forced = generator.randrange(len(bounds))
-            trial = []
-            for dimension, (low, high) in enumerate(bounds):
-                if dimension == forced or generator.random() < crossover:
-                    value = members[a][dimension] + weight * (members[b][dimension] - members[c][dimension])
-                    if value < low:
-                        value = low + generator.random() * (members[a][dimension] - low)
-                    elif value > high:
-                        value = high - generator.random() * (high - members[a][dimension])
-                else:
-                    value = members[target][dimension]
-                trial.append(value)
-            trials.append(trial)
-        for target, outcome in enumerate(run(trials)):
-            if outcome["cost"] <= scores[target]["cost"]:
-                members[target], scores[target] = trials[target], outcome
-        best = min(scores, key=lambda outcome: outcome["cost"])
-        log(f"generation {generation}: {count} evaluations, best cost {best['cost']:.4f} (eval {best['index']})")
-    best = min(scores, key=lambda outcome: outcome["cost"])
-    return best, history
+    # tol = 0: the search runs its whole count of generations; no polish, which would add
+    # evaluations outside the count
+    optimize.differential_evolution(
+        _unused, bounds, strategy="rand1bin", maxiter=evaluations // population - 1, init=members,
+        mutation=weight, recombination=crossover, rng=seed, tol=0, atol=0, polish=False,
+        updating="deferred", workers=generations, integrality=integer, callback=report)
+    best = min(generations.history, key=lambda outcome: outcome["cost"])
+    return best, generations.history
 
 
 def main(argv=None):

@@ -12,17 +12,26 @@ TAP_UNITS = {"tap1": 3, "tap2": 13, "tap3": 22, "tap4": 32}
 NAMES = (*TAP_UNITS, "tp_hi", "tp_lo")
 READING_RANGE_V = (0.0, 2.1)
 
+# levels the tester forces on the divider's ends, as sensed at the pins; a force line settles
+# within a few mV of its level (27.7 uA through 50 ohm is 1.4 mV), and either side of 0 V
+FORCED_V = {"tp_hi": 2.0, "tp_lo": 0.0}
+FORCED_TOLERANCE_V = 0.02
+
 GAIN_TOLERANCE = 0.01
 OFFSET_LIMIT_MV = 10.0
 # guard band, since four taps read a bend at the bottom 2 to 2.3 times low (0.43 x 2 mV less
 # the divider's own 0.3 mV)
 INL_LIMIT_MV = 0.56
 
-PASS, FAIL, BAD_INPUT = 0, 1, 2
+PASS, FAIL, BAD_INPUT, TESTER_FAULT = 0, 1, 2, 3
 
 
 class BadInput(ValueError):
     pass
+
+
+class TesterFault(ValueError):
+    """The forced levels are wrong: the tester, not the part, is at fault."""
 
 
 @dataclass
@@ -52,17 +61,26 @@ def checked(readings):
             value = float(readings[name])
         except (TypeError, ValueError):
             raise BadInput(f"{name} = {readings[name]!r} is not a number in volts") from None
-        # written this way so that nan fails too
-        if not low <= value <= high:
+        if not np.isfinite(value):
+            raise BadInput(f"{name} = {value:g} is not a number in volts")
+        if name in TAP_UNITS and not low <= value <= high:
             raise BadInput(f"{name} = {value:g} V outside {low:g}-{high:g} V")
         volts[name] = value
-    if volts["tp_hi"] <= volts["tp_lo"]:
-        raise BadInput(f"tp_hi = {volts['tp_hi']:g} V is not above tp_lo = {volts['tp_lo']:g} V")
     return volts
+
+
+def check_forced(volts):
+    """The sensed ends against the levels the tester should force, before any grading."""
+    wrong = [f"{name} = {volts[name]:.6g} V, not {level:g} +- {FORCED_TOLERANCE_V * 1e3:g} mV"
+             for name, level in FORCED_V.items()
+             if abs(volts[name] - level) > FORCED_TOLERANCE_V]
+    if wrong:
+        raise TesterFault("forced level wrong: " + ", ".join(wrong))
 
 
 def measure(readings):
     volts = checked(readings)
+    check_forced(volts)
     span = volts["tp_hi"] - volts["tp_lo"]
     units = np.array(list(TAP_UNITS.values()))
     expected = volts["tp_lo"] + span * units / STRING_UNITS
@@ -123,6 +141,9 @@ def main(argv=None):
     except BadInput as error:
         print(f"procedure: {path}: {error}", file=sys.stderr)
         return BAD_INPUT
+    except TesterFault as error:
+        print(f"procedure: {path}: tester fault, part not graded: {error}", file=sys.stderr)
+        return TESTER_FAULT
 
     print(f"gain = {result.gain:.6f}")
     print(f"offset_mv = {result.offset_mv:.4f}")

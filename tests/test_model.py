@@ -181,3 +181,53 @@ def test_record_of_a_straight_channel_has_no_lag_step():
 def test_records_without_a_model_run_fail(tmp_path):
     with pytest.raises(bm.ModelError):
         records.parameters_of("tt", tmp_path, "signoff/nokit.toml", reuse=True)
+
+
+def test_each_half_reads_a_lag_of_the_wrong_size():
+    time, vin = triangle()
+    truth = bm.BerylModel(parameters(0.0, tau=40e-9))
+    short = bm.BerylModel(parameters(0.0, tau=20e-9))
+    figures, _, _ = model_bench.compare(short, time, vin, truth.respond(time, vin))
+    expected = 20e-9 * 76.5e3 * 1000
+    assert figures["agree_rise_mv"] == pytest.approx(expected, rel=0.03)
+    assert figures["agree_fall_mv"] == pytest.approx(expected, rel=0.03)
+    assert figures["err_agree_mv"] < 1e-3
+    reverse, _, _ = model_bench.compare(truth, time, vin, short.respond(time, vin))
+    assert reverse["agree_rise_mv"] == pytest.approx(expected, rel=0.03)
+
+
+def test_each_half_is_judged_on_its_own():
+    time, vin = triangle()
+    model = bm.BerylModel(parameters(0.0))
+    vout = model.respond(time, vin)
+    t = inl_fit.timeline
+    top = (t.channel_start(0, t.INL_PERIOD) + t.INL_START + t.INL_HALF) * 1e-6
+    bumped = vout + np.where(time > top, 0.15e-3, 0.0)
+    figures, _, _ = model_bench.compare(model, time, vin, bumped)
+    assert figures["agree_rise_mv"] < 1e-3
+    assert figures["agree_fall_mv"] == pytest.approx(0.15, rel=0.01)
+    bumped = vout + np.where(time <= top, 0.2e-3, 0.0)
+    figures, _, _ = model_bench.compare(model, time, vin, bumped)
+    assert figures["agree_rise_mv"] == pytest.approx(0.2, rel=0.01)
+    assert figures["agree_fall_mv"] < 1e-3
+
+
+def test_a_cut_ramp_fails_the_half_agreement():
+    time, vin = triangle()
+    model = bm.BerylModel(parameters(0.0))
+    t = inl_fit.timeline
+    top = (t.channel_start(0, t.INL_PERIOD) + t.INL_START + t.INL_HALF) * 1e-6
+    keep = time < top + 1e-6
+    with pytest.raises((model_bench.BenchError, inl_fit.SweepError)):
+        model_bench.compare(model, time[keep], vin[keep], model.respond(time[keep], vin[keep]))
+
+
+def test_a_request_outside_the_range_names_the_range():
+    model = bm.BerylModel(parameters(0.0))
+    assert model.range == (0.11, 1.64)
+    with pytest.raises(bm.ModelError, match="0.110 to 1.640 V"):
+        model.static([0.9, 1.7])
+    with pytest.raises(bm.ModelError, match="outside the model's range"):
+        records.record(model, np.random.default_rng(1), span=(0.05, 1.6))
+    with pytest.raises(bm.ModelError, match="does not rise"):
+        records.record(model, np.random.default_rng(1), span=(1.6, 0.15))

@@ -161,7 +161,7 @@ def test_bad_file_is_an_error(case, message):
     ("tap5 = 1.0", "expected 'name = value'"),
     ("tap3 1.10740", "expected 'name = value'"),
     ("tap3 = 1.10740 V", "is not a number"),
-    ("tap3 = nan", "outside 0-2.1 V"),
+    ("tap3 = nan", "is not a number"),
     ("tap3 =", "is not a number"),
 ])
 def test_bad_line_is_an_error(tmp_path, line, message):
@@ -176,8 +176,8 @@ def test_bad_line_is_an_error(tmp_path, line, message):
 def test_missing_file_and_pins_the_wrong_way(tmp_path):
     assert run(tmp_path / "absent.txt").returncode == 2
     good = channel(linear(1.0, 0.0))
-    with pytest.raises(procedure.BadInput, match="not above tp_lo"):
-        procedure.measure(good | {"tp_hi": 0.001, "tp_lo": 0.002})
+    with pytest.raises(procedure.TesterFault, match="tp_hi = 0.001 V.*tp_lo = 2 V"):
+        procedure.measure(good | {"tp_hi": 0.001, "tp_lo": 2.0})
     with pytest.raises(procedure.BadInput, match="missing reading: tp_hi"):
         procedure.measure({name: value for name, value in good.items() if name != "tp_hi"})
 
@@ -190,3 +190,44 @@ def test_top_tt_taps_pass():
     assert figures["offset_mv"] == pytest.approx(-0.2565, abs=0.001)
     assert figures["inl_mv"] == pytest.approx(0.0024, abs=0.001)
     assert done.stdout.splitlines()[-1] == "part: PASS"
+
+
+def test_tp_lo_settled_below_0v_is_a_reading():
+    readings = channel(linear(1.002, 1.0), tp_lo=-20e-6)
+    result = procedure.measure(readings)
+    assert result.gain == pytest.approx(1.002, abs=1e-6)
+    assert result.offset_mv == pytest.approx(1.0, abs=1e-3)
+    assert result.passed
+    done = run(CASES / "taps_tp_lo_below_0v.txt")
+    assert done.returncode == 0, done.stderr
+    assert done.stdout.splitlines()[-1] == "part: PASS"
+
+
+def test_wrong_forced_level_is_a_tester_fault():
+    done = run(CASES / "taps_tp_hi_wrong.txt")
+    assert done.returncode == 3
+    assert "tester fault, part not graded" in done.stderr
+    assert "tp_hi = 1.5 V" in done.stderr
+    assert "part:" not in done.stdout
+
+
+@pytest.mark.parametrize("name, level, graded", [
+    ("tp_hi", 2.019, True), ("tp_hi", 2.021, False), ("tp_hi", 1.981, True),
+    ("tp_hi", 1.979, False), ("tp_lo", 0.019, True), ("tp_lo", 0.021, False),
+    ("tp_lo", -0.019, True), ("tp_lo", -0.021, False)])
+def test_forced_level_window(name, level, graded):
+    levels = {"tp_hi": 2.0, "tp_lo": 0.0} | {name: level}
+    readings = channel(linear(1.0, 0.0), **levels)
+    if graded:
+        assert procedure.measure(readings).passed
+    else:
+        with pytest.raises(procedure.TesterFault, match=name):
+            procedure.measure(readings)
+
+
+def test_a_failing_part_on_a_good_tester_is_graded():
+    # a wrong level must not mask or stand in for a failing part: same readings, two verdicts
+    readings = channel(linear(1.02, 0.0))
+    assert rules(procedure.measure(readings)) == ["gain"]
+    with pytest.raises(procedure.TesterFault):
+        procedure.measure(readings | {"tp_lo": 0.5})

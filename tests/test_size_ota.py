@@ -206,3 +206,18 @@ def test_search_is_repeatable_and_improves(tmp_path):
 def test_failed_evaluation_stops_the_search(tmp_path):
     with pytest.raises(size_ota.SimulationError):
         size_ota.search(32, 7, 1, tmp_path, population=8, log=lambda text: None, evaluator=_broken)
+
+
+def test_search_does_not_depend_on_workers_and_keeps_integers(tmp_path):
+    quiet = lambda text: None
+    one, history = size_ota.search(48, 3, 1, tmp_path, population=8, log=quiet, evaluator=_bowl)
+    two, _ = size_ota.search(48, 3, 2, tmp_path, population=8, log=quiet, evaluator=_bowl)
+    assert one == two
+    assert [outcome["index"] for outcome in history] == list(range(48))
+    assert all(isinstance(outcome["sizes"]["load_units"], int) for outcome in history)
+
+
+def test_search_starts_from_the_given_point(tmp_path):
+    _, history = size_ota.search(32, 3, 1, tmp_path, population=8, log=lambda text: None,
+                                 start=size_ota.START, evaluator=_bowl)
+    assert history[0]["sizes"] == pytest.approx(size_ota.START, rel=1e-12)
