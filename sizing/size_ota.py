@@ -23,6 +23,8 @@ import numpy as np
 from scipy import optimize
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+from guided_op import expand  # noqa: E402
 OTA_CELL = ROOT / "cells" / "beryl_ota.sp"
 BIAS_CELL = ROOT / "cells" / "beryl_bias.sp"
 BENCHES = ROOT / "benches"
@@ -299,14 +301,19 @@ def _probed(text, anchors, name):
     return text
 
 
+def inlined(name):
+    """A project bench with its includes inlined, since its copy runs in another folder."""
+    return "\n".join(expand(BENCHES / name)) + "\n"
+
+
 def bench_decks(cells):
     """The four decks of one design point: the project's benches, with the search's probes."""
-    loop = _probed((BENCHES / "loop.sp").read_text(), [
+    loop = _probed(inlined("loop.sp"), [
         ("save v(out) i(vdda)\n", LOOP_SAVES + "\n"),
         ("echo pm_deg = $&pm_deg\n", "echo pm_deg = $&pm_deg\n" + LOOP_PROBES),
     ], "loop.sp")
-    slew = (BENCHES / "slew.sp").read_text()
-    offset = _probed((BENCHES / "offset.sp").read_text(), [
+    slew = inlined("slew.sp")
+    offset = _probed(inlined("offset.sp"), [
         ("save v(out) v(ins)\n", "save v(out) v(ins)\n" + OFFSET_SAVES + "\n"),
         ("\n.endc", "\n" + OFFSET_PROBES + ".endc"),
     ], "offset.sp")

@@ -173,6 +173,10 @@ def test_search_decks_carry_their_probes():
     assert ".param cload=10p" in decks["loop10"] and ".param cload=30p" in decks["loop30"]
     assert "echo mirror_mhz" in decks["loop10"] and "echo gmid_cs" in decks["offset"]
     assert all(".include ota.sp" in text and text.startswith("OTA ") for text in decks.values())
+    # a deck runs in its evaluation's folder, so the benches' own includes are inlined
+    includes = [line for text in decks.values() for line in text.splitlines() if ".include" in line]
+    assert sorted(set(includes)) == [".include bias.sp", ".include ota.sp"]
+    assert all("ibench 0 ibias" in text for text in decks.values())
 
 
 def test_changed_bench_is_an_error():

@@ -56,7 +56,10 @@ gate plus capacitor area divided by 10000 um2, with weight 0.1. A met design the
 about its current in units of 200 uA.
 
 The heuristic is differential evolution (rand/1/bin, population 16, F = 0.6, CR = 0.9), a
-population method of the same family as UCAF's genetic algorithm. The first member is a hand
+population method of the same family as UCAF's genetic algorithm. The search now calls
+scipy.optimize.differential_evolution with those settings, deferred updating, the load units
+as an integer variable, no polishing and a tolerance of 0, so that it always runs its whole
+count of generations; the recorded run below was made with the hand-written loop it replaced. The first member is a hand
 sizing from the budgets (120/1 um pair, 50/4 um mirror, 260/1 um output NMOS, 160 uA, 6.9 pF,
 420 ohm); the others are drawn from the bounds with a fixed seed. Each generation's 16 points run
 in parallel, one ngspice thread each, and the outcome does not depend on the number of workers.
@@ -165,3 +168,32 @@ Two runs with the same command came before the recorded one and were not used:
 The second run showed that the kit draws a 3 nm length mismatch that is not scaled by gate area,
 so a short pair mismatches well above the area estimate. The pair's length floor was raised to
 1 um for the recorded run.
+
+## Run on scipy
+
+The same search on scipy.optimize.differential_evolution, with the same benches, bounds, cost
+and first member:
+
+    make sizing    (python3 sizing/size_ota.py build/sizing --evaluations 480 --seed 1 --workers 2)
+
+480 evaluations (the first population and 29 generations of 16), seed 1, 2 workers, 7 min 38 s
+of wall time on 2026-12-25. The best point was evaluation 478, with cost 0.9497 and every
+constraint met:
+
+| figure | scipy run, eval 478 | recorded run, eval 468 |
+|---|---|---|
+| cost | 0.9497 | 0.7492 |
+| supply current, OTA and bias | 180.5 uA | 140.1 uA |
+| pair | 177.1 / 1.118 um | 167.3 / 1.225 um |
+| mirror | 63.9 / 4.805 um | 37.9 / 5.28 um |
+| output NMOS | 271.0 / 0.608 um | 398.8 / 0.526 um |
+| output load | 7 units | 5 units |
+| Cc, Rz | 5.30 pF, 1.96 kohm | 5.80 pF, 1.95 kohm |
+| DC gain, gain at the range ends | 87.0 dB, 75.2 dB | 86.9 dB, 79.2 dB |
+| GBW at 10 pF | 5.29 MHz | 4.69 MHz |
+| phase margin at 10 / 30 pF | 81.5 / 67.6 deg | 83.2 / 69.3 deg |
+| slew rate, worse of the two | 3.54 V/us | 3.21 V/us |
+
+Its random draws differ from the hand-written loop's, and within 480 evaluations it stopped at
+seven load units, 40 uA more than the recorded point. It is not better on the same cost, so the
+cells keep the recorded run's sizes.
