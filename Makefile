@@ -10,7 +10,7 @@ SIZING_WORKERS ?= 2
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: all venv top netlists layout rules test signoff check sizing review crossings ctrl ctrl_flow \
-	records plots clean
+	records plots characterise clean
 
 all: check
 
@@ -77,6 +77,11 @@ records: venv netlists layout
 # PNG is layout/plot_core.py's)
 plots: venv netlists layout
 	$(PYTHON) doc/plots.py build/plots
+
+# the datasheet's figures that no row holds, three corners, outside CI; writes
+# doc/characterisation.md
+characterise: venv netlists layout
+	$(PYTHON) review/characterise.py build/characterise --doc doc/characterisation.md
 
 sizing: venv
 	$(PYTHON) sizing/size_ota.py build/sizing --evaluations $(SIZING_EVALS) \

@@ -22,7 +22,6 @@ set num_threads=1
 save v(obs) v(b)
 tran 0.1n 2u
 meas tran vmin min v(obs) from=100n to=2u
-meas tran tmin when v(obs)=vmin
 let lim1 = 1.6 - 1m
 let lim01 = 1.6 - 0.1m
 meas tran t1 when v(obs)=$&lim1 rise=last

@@ -1,11 +1,11 @@
 BerylTap ok: delay from pd, and the vdda at which ok rises and falls
 
-* case 1: supplies up, pd released at 5 us and asserted again at 25 us
-* case 2: vdda ramped up from 0 V in 100 us, held, then down to 2.0 V in 100 us, ain0 at {vlev}
+* case 1: supplies up, pd released at 15 us and asserted again at 35 us
+* case 2: vdda ramped up from 0 V in 100 us, held, then down to 0.5 V in 100 us, ain0 at {vlev}
 .param vlev=1.6 slow=0
-.param tup=5u
+.param tup=5u tpdhi=35u
 vvdda vdda_s 0 pwl(0 0 {tup} 0 {tup + 1u + slow * 99u} {vdd} {tup + 130u} {vdd}
-+ {tup + 230u} 2.0)
++ {tup + 230u} 0.5)
 rvdda vdda_s vdda 0.5
 vvddc vddc_s 0 pwl(0 0 1u {vddc})
 rvddc vddc_s vddc 1
@@ -30,8 +30,8 @@ vsel1 sel1_s 0 dc 0
 vsel2 sel2_s 0 dc 0
 ven en_s 0 dc {vddc}
 vtm tm_s 0 dc 0
-vpd pd_s 0 pwl(0 {vddc} {tup + 10u} {vddc} {tup + 10.002u} 0 {tup + 30u} 0
-+ {tup + 30.002u} {vddc})
+vpd pd_s 0 pwl(0 {vddc} {tup + 10u} {vddc} {tup + 10.002u} 0 {tpdhi} 0
++ {tpdhi + 2n} {vddc})
 
 .save v(ok) v(vdda) v(vddc) v(out)
 .control
@@ -55,6 +55,7 @@ end
 foreach level 1.6 0.15
   alterparam vlev = $level
   alterparam slow = 1
+  alterparam tpdhi = 1
   reset
   tran 20n 240u 0 100n uic
   meas tran vc2 find v(vddc) at=14u
@@ -66,12 +67,16 @@ foreach level 1.6 0.15
   if (tup2 > 15u) & (tdn2 > 135u)
     meas tran vup find v(vdda) at=$&tup2
     meas tran vdn find v(vdda) at=$&tdn2
+    meas tran vo find v(out) at=$&tup2
+    let err = abs(vo - $level) * 1000
     if $level > 1
       echo ok_vdda_rise_1v6_v = $&vup
       echo ok_vdda_fall_1v6_v = $&vdn
+      echo ok_rise_err_1v6_mv = $&err
     else
       echo ok_vdda_rise_0v15_v = $&vup
       echo ok_vdda_fall_0v15_v = $&vdn
+      echo ok_rise_err_0v15_mv = $&err
     end
   else
     echo char_ok: ok did not rise and fall on the vdda ramp at $level V

@@ -21,18 +21,20 @@ ven en_s 0 dc {vddc}
 vtm tm_s 0 dc 0
 vpd pd_s 0 pwl(0 0 1u {vddc} 2u {vddc} 2.002u 0)
 
-* tracking is judged on the function row's 5 mV; the ramp's lag is under 1 mV
+* tracking is judged on the function row's 5 mV; the ramp's lag is under 1 mV; near 0 V
+* out falls below the input before it follows, so the low end is the last 5 mV crossing
 .save v(out) v(ain0) v(ok) v(vddc)
 .control
 set num_threads=1
 tran 20n 222u 0 100n uic
-let err = v(out) - v(ain0)
-meas tran tlo when err=5m fall=1 from=20u
-meas tran thi when err=-5m fall=1 from=$&tlo
+let abserr = abs(v(out) - v(ain0))
+meas tran tmid when v(ain0)=0.9
+meas tran tlo when abserr=5m fall=last from=20u to=$&tmid
+meas tran thi when abserr=5m rise=1 from=$&tmid
 meas tran vc find v(vddc) at=15u
 let thr = 0.5 * vc
 meas tran tok when v(ok)=$&thr fall=1 from=20u
-if (tlo > 20u) & (thi > tlo) & (tok > 20u)
+if (tlo > 20u) & (thi > tmid) & (tok > 20u)
   meas tran vlo find v(ain0) at=$&tlo
   meas tran vhi find v(ain0) at=$&thi
   meas tran vok find v(ain0) at=$&tok
