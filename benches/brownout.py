@@ -1,0 +1,210 @@
+#!/usr/bin/env python3
+"""Runs benches/brownout.sp with the controller in the loop (d_cosim, Icarus).
+
+ch0 is read at 1.6 V while vdda dips to 2.0 V and comes back. The deck's .param line gives
+the timeline; the clock runs from the reset release to the end. ready is taken at the
+controller's own register: the bridge's 113 ns delay and half its edge come off its edges.
+ok reaches the controller through an adc_bridge, which passes a crossing at the first time
+point past it; ok_seen_ns is that lag.
+
+Figures: ready_fall_tck (ok's fall as the controller sees it to ready falling, in clock
+periods), ready_err_mv (largest |out - ain0| while ready is high), ready_count (rises of
+ready), ready_back_us (vdda back at its corner value to the rise of ready that lasts to the
+end; the whole window, negative, if ready is low at the end), ok_fall_us and ok_fall_vdda_v
+(ok's fall from the start of the dip, and vdda there), time_points and cpu_s (the run's cost).
+"""
+import bisect
+import os
+import re
+import resource
+import sys
+from pathlib import Path
+
+BENCHES = Path(__file__).resolve().parent
+sys.path.insert(0, str(BENCHES))
+import ctrl_sim  # noqa: E402
+import guided_op  # noqa: E402
+import top_cosim  # noqa: E402
+
+DECK = BENCHES / "brownout.sp"
+VVP = "beryl_ctrl_cosim.vvp"
+RECORD = "brownout_record.txt"
+COLUMNS = ["v(ready_s)", "v(ok)", "v(out)", "v(ain0)", "v(vdda)"]
+TIMELINE = ("treset", "tdip", "tedge", "tlow", "vlow", "tstop")
+TCK = 20e-9
+FIRST_EDGE = 10e-9      # from the reset release to the first rising edge, as the deck's marks
+DELAY = 113e-9          # the deck's d_cosim delay
+EDGE = 5e-9             # the deck's bridge edges
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6,
+          "g": 1e9}
+
+BenchError = ctrl_sim.BenchError
+
+
+def number(text):
+    """A SPICE number: 12u, 2.0, 1.5meg."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?",
+                         text.strip().lower())
+    if not match:
+        raise BenchError(f"'{text}': not a number")
+    return float(match.group(1)) * SUFFIX.get(match.group(2), 1.0)
+
+
+def timeline(text, names=TIMELINE):
+    """{name: value} of the deck's plain .param assignments; each name exactly once."""
+    found = {}
+    for line in text.splitlines():
+        if not re.match(r"\s*\.param\s", line, re.I):
+            continue
+        for name, value in re.findall(r"(\w+)\s*=\s*([^\s{}=]+)", line.split(None, 1)[1]):
+            if name in found:
+                raise BenchError(f".param {name} given twice")
+            found[name] = value
+    missing = [n for n in names if n not in found]
+    if missing:
+        raise BenchError(f"the deck sets no .param {', '.join(missing)}")
+    values = {n: number(found[n]) for n in names}
+    if not 0 < values["treset"] < values["tdip"] < values["tstop"]:
+        raise BenchError("the dip must start after the reset release and before the stop")
+    if values["tdip"] + 2 * values["tedge"] + values["tlow"] >= values["tstop"]:
+        raise BenchError("vdda must be back before the stop")
+    return values
+
+
+def sources(reset, stop):
+    """d_source lines: the clock from FIRST_EDGE after the reset release to the stop, and the
+    request (ch0, en, no pd) standing from time 0, rst_n req_sel[2:0] req_tm req_en req_pd."""
+    clock = ["0.000000000e+00 0s"]
+    rise = reset + FIRST_EDGE
+    while rise < stop:
+        clock += [f"{rise:.9e} 1s", f"{rise + TCK / 2:.9e} 0s"]
+        rise += TCK
+    request = "0s 0s 0s 0s 1s 0s"
+    return clock, [f"{0:.9e} 0s {request}", f"{reset:.9e} 1s {request}"]
+
+
+def crossings(times, trace, threshold):
+    """(time, +1 rising or -1 falling, index of the first sample past it) where the trace
+    crosses the threshold, the time interpolated."""
+    out = []
+    for k in range(1, len(times)):
+        a, b = trace[k - 1], trace[k]
+        if (a <= threshold < b) or (b <= threshold < a):
+            t = times[k - 1] + (threshold - a) / (b - a) * (times[k] - times[k - 1])
+            out.append((t, 1 if b > a else -1, k))
+    return out
+
+
+def interpolate(times, trace, t):
+    k = bisect.bisect_left(times, t)
+    if k == 0:
+        return trace[0]
+    if k == len(times):
+        return trace[-1]
+    a, b = times[k - 1], times[k]
+    return trace[k - 1] + (trace[k] - trace[k - 1]) * (t - a) / (b - a)
+
+
+def ready_spans(times, ready, threshold, shift):
+    """(from, to) spans in which ready is high, its edges moved earlier by shift."""
+    spans, start = [], 0.0 if ready[0] > threshold else None
+    for t, sense, _ in crossings(times, ready, threshold):
+        if sense > 0:
+            start = t - shift
+        elif start is not None:
+            spans.append((start, t - shift))
+            start = None
+    if start is not None:
+        spans.append((start, times[-1]))
+    return spans
+
+
+def brownout_figures(record, times_of, vddc, delay=DELAY + EDGE / 2):
+    """The bench's figures (see the module's text) from a record and the deck's timeline."""
+    times = record["time"]
+    if times[-1] < times_of["tstop"] * (1 - 1e-6):
+        raise BenchError(f"the record stops at {times[-1] * 1e6:.2f} us, "
+                         f"not {times_of['tstop'] * 1e6:.2f} us")
+    half = vddc / 2
+    dip = times_of["tdip"]
+    back = dip + 2 * times_of["tedge"] + times_of["tlow"]
+
+    ok_falls = [(t, k) for t, s, k in crossings(times, record["v(ok)"], half)
+                if s < 0 and t >= dip]
+    if not ok_falls:
+        raise BenchError("ok never fell in the dip")
+    ok_fall, seen = ok_falls[0][0], times[ok_falls[0][1]]
+    ready_edges = [(t - delay, s) for t, s, _ in crossings(times, record["v(ready_s)"], half)]
+    ready_falls = [t for t, s in ready_edges if s < 0 and t >= dip]
+    if not ready_falls:
+        raise BenchError("ready never fell in the dip")
+
+    spans = ready_spans(times, record["v(ready_s)"], half, delay)
+    if not spans:
+        raise BenchError("ready was never high")
+    out, ain = record["v(out)"], record["v(ain0)"]
+    worst = 0.0
+    for a, b in spans:
+        points = [interpolate(times, out, t) - interpolate(times, ain, t) for t in (a, b)]
+        lo, hi = bisect.bisect_left(times, a), bisect.bisect_right(times, b)
+        points += [out[k] - ain[k] for k in range(lo, hi)]
+        worst = max(worst, max(abs(p) for p in points))
+
+    rises = [t for t, s in ready_edges if s > 0]
+    if record["v(ready_s)"][-1] > half and rises:
+        ready_back = rises[-1] - back
+    else:
+        ready_back = -(times[-1] - back)
+    return {"ready_fall_tck": (ready_falls[0] - seen) / TCK,
+            "ready_err_mv": worst * 1e3,
+            "ready_count": len(rises),
+            "ready_back_us": ready_back * 1e6,
+            "ok_fall_us": (ok_fall - dip) * 1e6,
+            "ok_fall_vdda_v": interpolate(times, record["v(vdda)"], ok_fall),
+            "ok_seen_ns": (seen - ok_fall) * 1e9}
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header = Path(os.environ["SIGNOFF_HEADER"])
+    netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    vddc = float(os.environ["SIGNOFF_VDDC"])
+    for path in (header, netlist, ctrl_sim.RTL, DECK):
+        if not path.is_file():
+            raise BenchError(f"{path}: missing")
+    times_of = timeline(DECK.read_text())
+    folder.mkdir(parents=True, exist_ok=True)
+
+    (folder / "beryl_ctrl_cosim.sv").write_text(ctrl_sim.WRAPPER)
+    top_cosim.run(["iverilog", "-g2012", "-s", "beryl_ctrl_cosim", "-o", VVP,
+                   "beryl_ctrl_cosim.sv", str(ctrl_sim.RTL)], folder, "cosim.compile.log")
+    clock, requests = sources(times_of["treset"], times_of["tstop"])
+    (folder / "brownout_clock.txt").write_text("\n".join(clock) + "\n")
+    (folder / "brownout_requests.txt").write_text("\n".join(requests) + "\n")
+
+    lines = guided_op.expand(DECK)
+    circuit, control = guided_op.split_control(lines[1:])
+    deck = folder / "brownout_cosim.sp"
+    deck.write_text("\n".join([lines[0], f".include {header}", f".include {netlist}"]
+                              + circuit + control + [".end"]) + "\n")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log = top_cosim.run(["ngspice", "-b", deck.name], folder, "brownout_cosim.log",
+                        (ctrl_sim.COSIM_TROUBLE, top_cosim.STOPPED))
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    if ctrl_sim.STARTED not in log:
+        raise BenchError("the d_cosim instance never started icarus, see brownout_cosim.log")
+
+    record = ctrl_sim.read_record(folder / RECORD, COLUMNS)
+    values = brownout_figures(record, times_of, vddc)
+    values["time_points"] = top_cosim.time_points(log)
+    values["cpu_s"] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, guided_op.RunError, KeyError, ValueError, OSError) as err:
+        print(f"brownout: {err}", file=sys.stderr)
+        sys.exit(1)

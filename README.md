@@ -147,7 +147,7 @@ review's cases (doc/design_review.rst). ctrl_gate_cycles (at least 800) holds th
 cycles ctrl_gate compares, 901.
 
 - Not met: neg_input_current at fast_hot (349 nA against 10 nA): an off outer NMOS with its
-  gate at vss conducts once its terminal is 0.3 V below vss; doc/failures.md has three
+  gate at vss conducts once its terminal is 0.3 V below vss; doc/failures.md has four
   attempts. It is on signoff/pending with its best figure.
 - Planted faults, each caught in the same run: shunt_pullup_strong by shunt_after_break,
   output_nmos_hundredth (the output NMOS at a hundredth of its width) by model_inl (17.7 mV at
