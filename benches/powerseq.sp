@@ -2,7 +2,8 @@ BerylTap power sequence: vdda 50 us after vddc, no bench current, a slow vdda ra
 
 * case 1 (ibench = 10 uA): ok must stay low until vdda is up, then the path works
 * case 2 (ibench = 0): ok must stay low with both supplies up
-* case 3 (vdda ramped in 100 us): out must follow ain0 = 1.6 V by the time ok rises
+* case 3 (vdda ramped in 100 us): out must follow ain0 = 1.6 V by the time ok rises, and ok
+* must rise exactly once (counted by ok_rises.py from powerseq_ramp)
 .param tramp=1u
 vvdda vdda_s 0 pwl(0 0 50u 0 {50u + tramp} {vdd})
 rvdda vdda_s vdda 0.5
@@ -31,7 +32,7 @@ ven en_s 0 pwl(0 0 2u 0 2.002u {vddc})
 vtm tm_s 0 dc 0
 vpd pd_s 0 pwl(0 0 1u {vddc} 2u {vddc} 2.002u 0)
 
-.save v(out) v(ok) v(ain0) v(vddc)
+.save v(out) v(ok) v(ain0) v(vddc) v(pd)
 .control
 set num_threads=1
 tran 20n 80u 0 100n uic
@@ -58,7 +59,11 @@ alterparam ibench = 10u
 alterparam tramp = 100u
 reset
 let tslow = 0
-tran 20n 170u 0 100n uic
+* steps held to 20 ns: with 100 ns the run stopped at slow_cold with 'timestep too small'
+* at vdda near 0.68 V
+tran 20n 170u 0 20n uic
+set wr_singlescale
+wrdata powerseq_ramp v(vddc) v(pd) v(ok)
 meas tran vc2 find v(vddc) at=40u
 let thr2 = 0.5 * vc2
 meas tran tslow when v(ok)=$&thr2 rise=1 from=50u

@@ -157,6 +157,23 @@ class Sheet:
         self.vias("v1", x1 + 0.1, y1 + 0.1, x2 - 0.1, y2 - 0.1)
         self.box("m2", x1 + 0.1 if left is None else left, y1 + 0.1, x2 - 0.1, y2 - 0.1)
 
+    # a 1 um tie column from one tie row up to another; it stops 0.3 um short of each row
+    # and bare Activ joins them, as the PCells' contacts would come too close where they abut
+    def column(self, name, x, y1, y2):
+        self.pcell(name, {"w": "1u", "l": f"{snap(y2 - y1 - 0.6):g}u"}, x, y1 + 0.3)
+        self.box("activ", x, y1, x + 1.0, y2)
+        if name == "ptap1":
+            self.box("psd", x - 0.03, y1 - 0.03, x + 1.03, y2 + 0.03)
+        self.box("m1", x + 0.03, y1 - 0.97, x + 0.97, y2 + 0.97)
+
+    # a closed ring of 1 um tie segments inside the outer box, Metal1 only
+    def ring(self, name, x1, y1, x2, y2):
+        for y in (y1, y2 - 1.0):
+            self.pcell(name, {"w": f"{snap(x2 - x1):g}u", "l": "1u"}, x1, y)
+            self.box("m1", x1 + 0.03, y + 0.03, x2 - 0.03, y + 0.97)
+        for x in (x1, x2 - 1.0):
+            self.column(name, x, y1 + 1.0, y2 - 1.0)
+
     def label(self, layer, text, x, y):
         number = layers[layer][0]
         self.cell.shapes(self.layout.layer(number, 25)).insert(pya.DText(text, x, y))
@@ -208,9 +225,9 @@ def ota():
     spine = (0.5, 1.5)
     inn_v, nm_v, tail_v = (2.0, 3.0), (3.4, 4.4), (4.8, 5.8)
 
-    # driver between two substrate-tie rows, its gate bar on n1 above
+    # driver in a closed substrate-tie ring: the rows below and above, a column each side
     tie0 = (2.0, 3.0)
-    driver = s.mos("nmos", size["driver"], x0, tie0[1] + 1.5)
+    driver = s.mos("nmos", size["driver"], x0 + 1.8, tie0[1] + 1.5)
     vss_d, out_d = bands(driver.y, driver.top, [1, 1], space=0.6)
     s.strap(driver, range(0, driver.ng + 1, 2), *vss_d)
     s.strap(driver, range(1, driver.ng + 1, 2), *out_d)
@@ -302,22 +319,23 @@ def ota():
         for v, band in ((nm_v, nm_p), (tail_v, tail_p), (tail_r, tail_p), (n1_v, n1_p), (inn_v, inn_g), (inp_v, inp_g)):
             s.vias("v2", v[0], band[0], v[1], band[1])
 
-    # top row: tail, load, replica tail, pull-up, replica
+    # top row: tail, replica tail, pull-up, replica
     y = ntap_m[1] + 0.8 + 3.0
     tail = s.mos("pmos", size["tail"], tail_v[0] - 2.0, y)
-    load = s.mos("pmos", size["load"], tail.right + gap, y)
-    rtail = s.mos("pmos", size["replica_tail"], load.right + 2.0, y)
-    pu = s.mos("pmos", size["ota_pu"], rtail.right + 1.5, y)
     w, l, ng = size["replica"]
     replica = s.mos("pmos", size["replica"], (inp_v[0] + inp_v[1]) / 2 - 0.34 - l / 2, y)
+    # the replica tail and the pull-up just left of the replica, so rtail and pdb stay short
+    w, l, ng = size["ota_pu"]
+    pu = s.mos("pmos", size["ota_pu"], replica.x - 3.5 - (0.3 + ng * (l + 0.38)), y)
+    w, l, ng = size["replica_tail"]
+    rtail = s.mos("pmos", size["replica_tail"], pu.x - 1.5 - (0.3 + ng * (l + 0.38)), y)
     vdda_t, upper_t = bands(y, tail.top, [1, 1], space=0.6)
     vbp_g, pdb_g = (y - 1.5, y - 0.7), (y - 2.7, y - 1.9)
     rtail_t = (upper_t[0], upper_t[0] + 1.0)
     sense_t = (replica.top + 0.4, replica.top + 1.4)
-    for dev in (tail, load):
-        s.strap(dev, range(0, dev.ng + 1, 2), *vdda_t)
-        s.strap(dev, range(1, dev.ng + 1, 2), *upper_t)
-        s.gate_to(dev, vbp_g)
+    s.strap(tail, range(0, tail.ng + 1, 2), *vdda_t)
+    s.strap(tail, range(1, tail.ng + 1, 2), *upper_t)
+    s.gate_to(tail, vbp_g)
     s.single(rtail, (vdda_t[0], min(vdda_t[1], rtail.top - 0.06)), rtail_t, vbp_g)
     s.single(pu, (vdda_t[0], min(vdda_t[1], pu.top - 0.06)), vbp_g, pdb_g)
     s.single(replica, rtail_t, sense_t, vbp_g)
@@ -329,24 +347,49 @@ def ota():
     s.box("m2", spine[0], vdda_t[0], pu.right, vdda_t[1])
     s.box("m2", tail.x, upper_t[0], tail.right, upper_t[1])
     s.vias("v2", tail_v[0], upper_t[0], tail_v[1], upper_t[1])
-    s.box("m2", load.x, upper_t[0], load.right, upper_t[1])
     s.box("m2", rtail.x, rtail_t[0], replica.right, rtail_t[1])
     s.box("m2", replica.x, sense_t[0], right, sense_t[1])
-    s.box("m2", tail.x, vbp_g[0], pu.right, vbp_g[1])
+    s.box("m2", tail.x, vbp_g[0], pu.right + 1.5, vbp_g[1])
     s.box("m2", pu.x, pdb_g[0], right, pdb_g[1])
+
+    # the load above Cc, in an n-well of its own inside an n-tap ring, apart from the pair's well
+    cap_top = cap_y + cc_l + 1.2
+    lw = (cap_x + 1.0, cap_top + 1.0)
+    ring_x, ring_y = lw[0] + 0.8, lw[1] + 0.8
+    load = s.mos("pmos", size["load"], ring_x + 2.0, ring_y + 1.0 + 2.6)
+    ring_r, ring_t = load.right + 2.0, load.top + 2.0
+    s.ring("ntap1", ring_x, ring_y, ring_r, ring_t)
+    s.box("nwell", lw[0], lw[1], ring_r + 0.8, ring_t + 0.8)
+    vdda_l, out_l = bands(load.y, load.top, [1, 1], space=0.6)
+    vbp_l = (load.y - 1.5, load.y - 0.7)
+    s.strap(load, range(0, load.ng + 1, 2), *vdda_l)
+    s.strap(load, range(1, load.ng + 1, 2), *out_l)
+    s.gate_to(load, vbp_l)
+    s.box("m2", ring_x + 0.1, vdda_l[0], load.right, vdda_l[1])
+    s.vias("v1", ring_x + 0.1, vdda_l[0], ring_x + 0.9, vdda_l[1])
+    s.box("m2", load.x, out_l[0], load.right, out_l[1])
+
+    # vbp to the load's gate line on Metal4, left of Cc
+    vbp_v = (cap_x - 5.0, cap_x - 4.0)
+    s.stack("m2", "m4", pu.right + 0.5, vbp_g[0], pu.right + 1.5, vbp_g[1])
+    s.box("m4", pu.right + 0.5, vbp_g[0], vbp_v[1], vbp_g[1])
+    s.box("m4", vbp_v[0], vbp_g[0], vbp_v[1], vbp_l[1])
+    s.stack("m2", "m4", vbp_v[0], vbp_l[0], vbp_v[1], vbp_l[1])
+    s.box("m2", vbp_v[0], vbp_l[0], load.right, vbp_l[1])
 
     # out: the driver's band and the load's band both land on Cc's bottom plate
     s.box("m2", driver.x, out_d[0], tab[1], out_d[1])
     s.stack("m2", "m5", tab[0], out_d[0], tab[1] - 0.6, out_d[1])
-    s.stack("m2", "m4", load.right - 3.0, upper_t[0], load.right, upper_t[1])
-    s.box("m4", load.right - 3.0, upper_t[0], tab[1] - 0.6, upper_t[1])
-    s.stack("m4", "m5", tab[0], upper_t[0], tab[1] - 0.6, upper_t[1])
-    s.box("m5", tab[0], out_d[0], tab[1], max(upper_t[1], cap_y + cc_l + 1.2))
+    s.box("m5", tab[0], out_d[0], tab[1], cap_top)
+    s.stack("m2", "m5", load.right - 3.0, out_l[0], load.right, out_l[1])
+    s.box("m5", load.right - 3.0, cap_top - 1.0, load.right, out_l[1])
 
     # vss: ties and sources to the spine
     for band in (tie0, tie1, tie2):
         s.tie("ptap1", x0, band[0], n_right if band is tie2 else rz_x - 1.5, band[1], left=spine[0])
         s.vias("v2", spine[0], band[0] + 0.1, spine[1], band[1] - 0.1)
+    for x in (x0, driver.right + 0.8):
+        s.column("ptap1", x, tie0[1], tie1[0])
     s.box("m2", spine[0], vss_d[0], driver.right, vss_d[1])
     s.vias("v2", spine[0], vss_d[0], spine[1], vss_d[1])
     s.box("m2", spine[0], vss_m[0], n_right, vss_m[1])
@@ -376,10 +419,13 @@ def ota():
     s.vias("v2", spine[0], vdda_t[0], spine[1], vdda_t[1])
     s.box("m3", spine[0], ntap_b[0], spine[1], ntap_t[1])
     s.box("nwell", tail.x - 1.0, well_y, right, ntap_t[1] + 0.8)
+    s.box("m2", right - 1.5, ntap_t[0] + 0.1, ring_x + 0.9, ntap_t[1] - 0.1)
+    s.vias("v1", ring_x + 0.1, ntap_t[0] + 0.1, ring_x + 0.9, ntap_t[1] - 0.1)
 
     # thick gate oxide over every transistor
     s.box("tgo", x0 - 1.0, tie0[0] - 0.5, rz_x - 0.8, ntap_t[1] + 1.2)
     s.box("tgo", tail.x - 1.5, tie1[0], max(right, n_right) + 1.0, ntap_t[1] + 1.2)
+    s.box("tgo", lw[0] - 0.5, lw[1] - 0.5, ring_r + 1.3, ring_t + 1.3)
 
     for layer, text, box in (("m3", "inn", inn_v), ("m3", "inp", inp_v)):
         s.label(layer, text, (box[0] + box[1]) / 2, rows[0][1][1].y)
@@ -459,8 +505,9 @@ def bias():
     left_end = max(pd_right, shunt.right) + 0.8
 
     # Metal3 channel between the rows and the ok-sense devices; the rows reach it from the left,
-    # the ok-sense row and the vddc well from the right, so nets of the left come first
-    order = ["vbp", "ibias", "nb", "ncas", "pd", "nokm", "vss", "nokb", "ok", "sense"]
+    # the ok-sense row and the vddc well from the right, so nets of the left come first;
+    # vss shields the high-impedance sense from ok's edge
+    order = ["vbp", "ibias", "nb", "ncas", "pd", "nokm", "nokb", "ok", "vss", "sense"]
     channel = {net: (left_end + 0.6 + k * 1.0, left_end + 1.2 + k * 1.0) for k, net in enumerate(order)}
     right_x = channel["sense"][1] + 1.2
 
@@ -491,7 +538,7 @@ def bias():
     ]
     y = sinks[0].y + 5.0
     high = y + max(dims[0] / dims[2] for dims, *nets in devices)
-    above = {net: (high + 0.5 + k * 1.0, high + 1.1 + k * 1.0) for k, net in enumerate(["vss", "nokr", "nokm", "sense", "nokb", "ok"])}
+    above = {net: (high + 0.5 + k * 1.0, high + 1.1 + k * 1.0) for k, net in enumerate(["nokr", "nokm", "sense", "vss", "nokb", "ok"])}
     below = {net: (y - 1.3 - k * 1.0, y - 0.7 - k * 1.0) for k, net in enumerate(["nokm", "sense", "pd", "nokb"])}
     spans, sense_right = small_row(s, "nmos", devices, right_x + 0.5, y, 1.0, above, below)
     for (side, net), (x1, x2) in spans.items():
@@ -577,11 +624,16 @@ def bias():
     # channel verticals
     ends = {"vbp": vbp_p[1], "nokm": nokm_g[0], "vss": chain[-1].y - 0.95, "nokb": nokb_l[0], "ok": ok_l[0]}
     for net, (x1, x2) in channel.items():
+        if net == "sense":
+            # only between its own two lines, so that ok's and nokb's lines do not cross it
+            s.box("m3", x1, below["sense"][0], x2, above["sense"][1])
+            continue
         s.box("m3", x1, tie0[0] + 0.1 if net == "vss" else tie0[1] + 0.5, x2, max(ends.get(net, 0), tie2[1]) + 0.8)
 
     s.box("tgo", x0 - 1.5, tie0[0] - 0.5, max(right_w, right_end) + 1.5, ntap_v[1] + 1.2)
     for k, net in enumerate(("ibias", "vbp", "sense", "ok", "pd")):
-        s.label("m3", net, (channel[net][0] + channel[net][1]) / 2, tie2[0] - 3.0 * k)
+        y = (below[net][0] + above[net][1]) / 2 if net == "sense" else tie2[0] - 3.0 * k
+        s.label("m3", net, (channel[net][0] + channel[net][1]) / 2, y)
     s.label("m2", "pdb", diode.x - 0.5, (pdb_g[0] + pdb_g[1]) / 2)
     s.label("m3", "vss", 1.0, tie0[1])
     s.label("m3", "vdda", 1.0, ntap_t[0])

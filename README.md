@@ -49,20 +49,45 @@ power-down.
 
 The OTA and its bias are drawn by layout/beryl_core.py from the kit's PCells: the input pair
 as a common centroid of eight 42/1.2 um units (ABBA over BAAB) with end dummies, the NMOS
-mirror interdigitated with end dummies, every OTA PMOS in one n-well on vdda, the output NMOS
-between two substrate-tie rows, and the 62 x 62 um Miller capacitor beside the output stage.
-The bias has its vddc-body PMOS in an n-well of its own. The mux, shifters, decoder and
-divider are not drawn and stay schematics with estimated wire loads and coupling.
+mirror interdigitated with end dummies, the pair, tail and replica in one n-well on vdda, and
+the 62 x 62 um Miller capacitor beside the output stage. The output PMOS sits above the Miller
+capacitor in an n-well of its own inside its own n-tap ring, and the output NMOS inside a
+closed substrate-tie ring, so that the output stage's junction and substrate currents during
+an edge into the pad return through ties of their own and not through the pair's well. The
+bias has its vddc-body PMOS in an n-well of its own. The mux, shifters, decoder and divider
+are not drawn and stay schematics with estimated wire loads and coupling.
 
 ![the drawn OTA (left) and bias (right)](doc/beryl_core.png)
 
 | cell | size | area | extracted wiring |
 |---|---|---|---|
-| beryl_ota | 140.7 x 77.7 um | 10,930 um2 | 537 fF |
-| beryl_bias | 64.2 x 55.1 um | 3,535 um2 | 212 fF |
+| beryl_ota | 140.7 x 81.9 um | 11,523 um2 | 543 fF |
+| beryl_bias | 64.2 x 55.1 um | 3,535 um2 | 208 fF |
 
 Areas are those signoff prints, and the extracted wiring is the sum of the capacitors in each
-cell's extraction, both from the CI run of b93d84a (`signoff run signoff/beryl_core.toml`).
+cell's extraction, both from `signoff run signoff/beryl_core.toml` on the redrawn core
+(build/signoff/beryl_core, 2026-12-25, SIGNOFF PASS).
+
+In the bias, ok leaves the inverter beside the replica's sense node, which is a
+high-impedance comparator node. A vss line runs between the two on Metal2 and on Metal3, and
+the sense line on Metal3 stops at its own two Metal2 lines, so that ok and nokb do not cross
+it. In that run's extraction (build/signoff/beryl_core/netlists/beryl_bias.spice) ok couples
+to sense by 0.0056 fF, against 3.75 fF in the extraction of the earlier drawing (0653913,
+`signoff extract`). Sense carries about 11 fF of wiring in the two cells and about 20 fF with
+its devices, so a full edge of ok moves it by about 0.3 mV. That estimate comes from the
+capacitances, because in powerseq sense swings by some 25 mV of its own during ok's edge at
+the trip. Row ok_rises_once (powerseq) holds ok to exactly one rise on a 100 us vdda ramp at
+every corner.
+
+The extraction is capacitance only (parasitics = "c"). No wire, well or substrate resistance
+is extracted, so no bench can show coupling through the wells or the substrate. The separate
+well and the tie rings of the output stage are judged by DRC, LVS and layout/rules.py only.
+Magic extracts the body of the rppd nulling resistor (Rz) as a node of its own, with 3.9 fF to
+the substrate, and the netlist leaves that node floating, tied to ground through 1e15 ohm.
+Only 0.9 fF of coupling joins it to n1, nz and out. The capacitance of the resistor body is
+simulated in the kit's rppd model instead, which puts 90 aF/um2 and 25 aF/um of the body at
+its two ends against its third terminal (vss), 1.8 fF at each end of Rz (an ac run of the
+model alone), because the extracted netlist leaves the model's postsim at 0.
 
 signoff/beryl_core.toml checks both cells with the kit's DRC (zero errors) and LVS (match),
 extracts their capacitance, and holds the phase margin on the extracted cells alone; its

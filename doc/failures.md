@@ -115,6 +115,38 @@ ways, each mended in the script:
 - The first extraction gave 140 and 143 fF at n1 and nm and 60.3 degrees at fast_hot with
   30 pF; narrower n1 and nm tracks with wider spaces give 118 and 115 fF and 60.6 degrees.
 
+## layout: output stage in the pair's well, ok beside sense
+- The output PMOS shared the input pair's n-well, and the output NMOS had substrate-tie rows
+  above and below only, so the output stage's junction and substrate currents during an edge
+  into the pad returned through the pair's well and substrate. The output PMOS now sits
+  above the Miller capacitor in an n-well of its own inside its own n-tap ring, and the output
+  NMOS inside a closed substrate-tie ring. The capacitance-only extraction cannot show this
+  coupling, so no bench figure moved; pm at tt reads 81.9 and 67.4 degrees as before.
+- A tie column abutting a tie row brought the two PCells' contacts too close (84 Cnt.b
+  errors). Each column now stops 0.3 um short of the rows and bare Activ joins them.
+- In beryl_bias, ok and the replica's sense node were neighbouring Metal3 verticals of the
+  routing channel, 0.4 um apart, and nokb's Metal2 line ran beside sense's above the ok-sense
+  row: 3.75 fF from ok and 1.64 fF from nokb onto sense, whose wiring is about 16 fF. In
+  powerseq at tt (slow vdda ramp) sense jumped by about 0.21 V during ok's rising edge, in the
+  direction of the edge. A vss line now runs between them in the channel and above the row,
+  and sense's vertical stops at its own two lines: 0.0056 fF from ok and 0.071 fF from nokb,
+  and sense moves about 25 mV during ok's edge, most of it the trip itself. Row ok_rises_once
+  counts ok's rises in that ramp.
+
+## powerseq: time step collapse on the slow vdda ramp
+With the redrawn core extracted, the slow vdda ramp stopped at slow_cold with 'timestep too
+small' at 72.8 us, vdda near 0.68 V; the same deck on the earlier extraction passed. The ramp
+now runs with steps of at most 20 ns instead of 100 ns, and completes at every corner. The
+cause in the simulator is not known.
+
+## powerseq: ok pulses while vddc comes up
+With vdda off and vddc ramped up in 1 us, ok follows vddc to 1.08 V and stays above half of
+vddc from 0.69 to 1.06 us (tt), while pd is high; slow_cold and fast_hot show the same pulse
+(0.94 and 1.00 V, 0.44 and 0.46 us). The three 0.5/10 um pull-ups charge nokb
+at about 80 nA, slower than vddc rises, so the vddc inverter sees a low input. ok_rises counts
+only after pd's first fall, so this pulse is not in its figure, and ok_before_vdda starts at
+2 us. Open: nothing in the macro holds ok low during the vddc ramp itself.
+
 ## model: bench decks and fits
 - model_follower.sp: after the operating points ran, `setplot noise1` found no plot, since the
   plot names had moved on; the noise analysis now runs first. A `save` line had also left
