@@ -182,8 +182,8 @@ def test_missing_file_and_pins_the_wrong_way(tmp_path):
         procedure.measure({name: value for name, value in good.items() if name != "tp_hi"})
 
 
-def test_top_tt_taps_pass():
-    done = run(CASES / "top_tt_taps.txt")
+def test_ci_621620f_top_tt_taps_pass():
+    done = run(CASES / "ci_621620f_top_tt_taps.txt")
     assert done.returncode == 0, done.stderr
     figures = printed(done.stdout)
     assert figures["gain"] == pytest.approx(1.000006, abs=2e-6)

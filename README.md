@@ -210,9 +210,25 @@ cycles ctrl_gate compares, 901.
 | tester/ | the production tester's procedure for the four tap readings |
 | sizing/ | the OTA's cost-function search and the offset split runs |
 | signoff/ | the macro's and the drawn core's configurations, the locked limits (a copy) and the pending list |
-| review/ | the crossing corners' configuration and runner, outside CI |
+| review/ | the crossing corners' and the characterisation's configurations and runners, outside CI |
 | tests/ | short tests of the project's own measurement, model, procedure and generator code; planted faults |
-| doc/ | datasheet and its curves, design review, sizing record, crossing runs, model records, design failures |
+| doc/ | datasheet and its curves, design review, sizing record, crossing runs, model records, characterisation, design failures |
+
+## Set-up
+
+Two commands do the whole set-up on a fresh machine that has the programs below and the kit
+in $PDK_ROOT/ihp-sg13g2:
+
+| command | what it installs and runs | time in a clean clone, empty HOME |
+|---|---|---|
+| `make top` | build/venv from requirements.txt (every package pinned with ==: numpy, scipy, matplotlib, pytest, klayout and what they need), the divider and ramp netlists, the drawn core's GDS, then the whole path at tt with the controller in the loop | 442 s (the venv alone 19 s), on commit 3ddd36c |
+| `make check` | the same venv, netlists and GDS, then the tests, the rule script, the controller's Icarus benches and both sign-offs | CI_TIME |
+
+Programs the project calls and does not install through pip: signoff, ngspice, iverilog and
+vvp, yosys, openroad (the controller's flow, through signoff), klayout, make, patch, git and
+python3 with venv. .ci/run checks for each of them, installs from Debian's packages those that
+a package provides, and stops with the missing program's name otherwise. Both times were taken
+with `env -i HOME=(an empty folder)`, the kit's and the flow's paths and PATH only.
 
 ## Running
 
@@ -233,9 +249,11 @@ SIGNOFF OPEN means every failure is on signoff/pending.
 | `make crossings` | each block's shortest bench at the crossing corners; writes doc/crossings.md |
 | `make sizing` | the OTA sizing search (480 evaluations, seed 1) |
 | `make review` | runs kept outside CI: 200 offset samples and the offset split |
+| `make characterise` | the datasheet's figures that no row holds, at three corners; writes doc/characterisation.md |
+| `make venv` | build/venv from requirements.txt alone; every target that runs python depends on it |
 
-.ci/run installs what it uses (pytest, numpy, scipy, matplotlib and klayout in a venv) and
-calls `make check`.
+.ci/run checks for every program it calls, installs the missing ones that Debian packages,
+and calls `make check`, which builds the pinned venv first.
 
 ## Simulation notes
 

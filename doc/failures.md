@@ -258,3 +258,12 @@ code needs 10 um fingers or a different finger count.
   the simulator is not known.
 - A run cut short printed zeros: meas over a window past the end of the data returns 0 without
   failing. A run that ends before its stop time now counts as a failed measure.
+
+## sizing: the search's decks lost their includes
+- The first run of the search on scipy stopped at its first evaluation: every design point's
+  loop, slew and offset decks failed in ngspice. The search copies each project bench into the
+  point's own run folder, and since the benches took their rig from shared include files
+  (ota_rig.inc), the copies' relative `.include` lines found nothing. The
+  search now inlines each bench's includes (guided_op's expand) before it writes the copy, and
+  tests/test_size_ota.py checks that the written decks include only the point's own ota.sp and
+  bias.sp.
