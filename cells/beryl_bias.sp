@@ -23,10 +23,24 @@ xmpu1 nokb vss npu1 vddc sg13_hv_pmos w=0.5u l=10u ng=1
 xmpu2 npu1 vss npu2 vddc sg13_hv_pmos w=0.5u l=10u ng=1
 xmpu3 npu2 vss vddc vddc sg13_hv_pmos w=0.5u l=10u ng=1
 
-* path sense: the OTA's replica current (0.4 uA nominal) against 0.28 uA from nokm
-* sense rises, and lets the mirror pull nokb down, only while the replica gets 70 %
-xmokc sense nokm vss vss sg13_hv_nmos w=0.7u l=2u ng=1
+* path sense: the OTA's replica current (2 uA nominal) into a diode, its copy against 70 %
+* of the replica's share from vbp; nfail rises once the replica carries less than that
+* diode: sense stays near 0.75 V, so the wire from the OTA hardly moves and adds no delay
+xmsd sense sense vss vss sg13_hv_nmos w=2u l=2u ng=1
+* 1:1 copy of the replica current onto nfail, a small local node
+xmsm nfail sense vss vss sg13_hv_nmos w=2u l=2u ng=1
+* 3.5/50 of the vbp diode's 20 uA: 1.4 uA, 70 % of the replica's 2 uA
+xmref nfail vbp vdda vdda sg13_hv_pmos w=3.5u l=1u ng=1
+* the mirror pulls nokb down only while the replica carries current at all
 xmokr nokr sense vss vss sg13_hv_nmos w=1u l=0.6u ng=1
+* follower from vddc: with nfail high it lifts nokb in a few ns against the 0.4 uA pull-down,
+* where the 80 nA pull-up alone took ~200 ns
+xmokf vddc nfail nokb vss sg13_hv_nmos w=1u l=0.6u ng=1
+
+* nokb rides up with vddc while vddc comes up with vdda off: 38 fF keeps ok at 0.20 V or less
+* at every corner, where the 80 nA pull-ups alone let it pulse to vddc for ~0.4 us; 20 fF left
+* 0.26 V at tt, and more than 38 fF hardly helps; ok rises ~80 ns later at wake-up
+xcnv nokb vddc cap_cmim w=5u l=5u
 
 * vddc inverter
 xminvp ok nokb vddc vddc sg13_hv_pmos w=1u l=0.5u ng=1
@@ -39,5 +53,7 @@ xmpdb nb pd vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1
 xmpdc ncas pd vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1
 xmpdo nokm pd vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1
 xmpds sense pd vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1
+* nfail to vdda in power-down: ok is held low by the follower too, and nfail never floats
+xmpdx nfail pdb vdda vdda sg13_hv_pmos w=0.5u l=0.5u ng=1
 xmpu vbp pdb vdda vdda sg13_hv_pmos w=2u l=0.5u ng=1
 .ends beryl_bias

@@ -157,14 +157,16 @@ figures for them; taps is now read with the controller in the loop.
      - ok sensed only the bench current, so it rose at vdda ~1.2 V on a slow supply ramp,
        long before the OTA could follow a 1.6 V input.
      - serious
-     - A replica of the OTA's input side (a 1/50 tail and one pair device at the pair's current
-       density, gate on the selected input) feeds beryl_bias, where its current is compared
-       with 70 % of its nominal value from the bench current's copy; ok needs both the bench
-       current and the replica. A copy of the NMOS mirror was not used: while the output
-       slews down, the whole tail current leaves the mirror's side, so ok would drop at every
-       falling step.
+     - A replica of the OTA's input side (a tenth of a tail unit through one device at 16
+       times the pair's current per square, gate on the selected input, so that it starves
+       before the pair) feeds beryl_bias, where a diode and a 1:1 copy set its current against
+       70 % of its nominal value from the bench current's copy, and a follower from vddc pulls
+       ok low once it falls short; ok needs both the bench current and the replica. A copy
+       of the NMOS mirror was not used: while the output slews down, the whole tail current
+       leaves the mirror's side, so ok would drop at every falling step.
      - Row ok_means_path: |out - ain0| at the instant ok rises on a 100 us vdda ramp,
-       0.31 mV at fast_hot (ok rises at vdda 2.38 V at tt).
+       0.31 mV at fast_hot in the CI run; with the present replica 0.27 mV at fast_hot, and ok
+       rises at vdda 2.58 V at tt (`signoff sim` powerseq, 2026-12-26).
    * - R9
      - The crosstalk row ran with no coupling between wires, and the tap bus floated while
        tm = 0.

@@ -10,8 +10,8 @@ size = {
     "tail": (50, 1, 5),          # xm5
     "driver": (400, 0.6, 40),    # xm6
     "load": (250, 1, 25),        # xm7
-    "replica_tail": (1, 1, 1),   # xmrt
-    "replica": (6.7, 1.2, 1),    # xmri
+    "replica_tail": (5, 1, 1),   # xmrt
+    "replica": (3.5, 2, 1),      # xmri
     "ota_pd": (0.5, 0.6, 1),     # xmpd1, xmpd2
     "ota_pu": (1, 0.5, 1),       # xmpu
     "rz": (2, 14.8),
@@ -21,14 +21,17 @@ size = {
     "diode": (50, 1, 5),         # xmp0
     "ok_copy": (1, 1, 1),        # xmok
     "ok_diode": (1, 2, 1),       # xmokd, xmokm
-    "ok_sense": (0.7, 2, 1),     # xmokc
-    "ok_switch": (1, 0.6, 1),    # xmokr
+    "sense_mirror": (2, 2, 1),   # xmsd, xmsm
+    "sense_ref": (3.5, 1, 1),    # xmref
+    "ok_switch": (1, 0.6, 1),    # xmokr, xmokf
     "pullup": (0.5, 10, 1),      # xmpu1..3
     "inv_p": (1, 0.5, 1),        # xminvp
     "inv_n": (1, 0.6, 1),        # xminvn
     "shunt": (4, 0.6, 1),        # xmsh
     "bias_pd": (0.5, 0.6, 1),    # xmpdb, xmpdc, xmpdo, xmpds
+    "nfail_pu": (0.5, 0.5, 1),   # xmpdx
     "bias_pu": (2, 0.5, 1),      # xmpu
+    "cnv": (5, 5),               # xcnv
 }
 
 layers = {
@@ -506,8 +509,8 @@ def bias():
 
     # Metal3 channel between the rows and the ok-sense devices; the rows reach it from the left,
     # the ok-sense row and the vddc well from the right, so nets of the left come first;
-    # vss shields the high-impedance sense from ok's edge
-    order = ["vbp", "ibias", "nb", "ncas", "pd", "nokm", "nokb", "ok", "vss", "sense"]
+    # vss shields sense from ok's edge, and nfail runs between the quiet ncas and pd
+    order = ["vbp", "ibias", "nb", "ncas", "nfail", "pd", "nokm", "nokb", "ok", "vss", "sense"]
     channel = {net: (left_end + 0.6 + k * 1.0, left_end + 1.2 + k * 1.0) for k, net in enumerate(order)}
     right_x = channel["sense"][1] + 1.2
 
@@ -527,23 +530,30 @@ def bias():
     reach("pd", *pd_c, shunt.x - 0.3)
 
     # ok sense devices, lines above for sources and drains, below for gates
+    # sense's lines stay short and left of the nfail and ok strips; a vss line lies beside
+    # sense's line on either side of the row, between it and the lines of nfail, nokb and ok
     devices = [
         (size["ok_diode"], "nokm", "nokm", "vss"),      # xmokd
-        (size["ok_sense"], "sense", "nokm", "vss"),     # xmokc
-        (size["ok_diode"], "nokb", "nokm", "nokr"),     # xmokm
-        (size["ok_switch"], "nokr", "sense", "vss"),    # xmokr
-        (size["bias_pd"], "sense", "pd", "vss"),        # xmpds
         (size["bias_pd"], "nokm", "pd", "vss"),         # xmpdo
+        (size["bias_pd"], "sense", "pd", "vss"),        # xmpds
+        (size["sense_mirror"], "sense", "sense", "vss"),  # xmsd
+        (size["sense_mirror"], "nfail", "sense", "vss"),  # xmsm
+        (size["ok_switch"], "nokr", "sense", "vss"),    # xmokr
+        (size["ok_diode"], "nokb", "nokm", "nokr"),     # xmokm
+        (size["ok_switch"], "vddc", "nfail", "nokb"),   # xmokf
         (size["inv_n"], "ok", "nokb", "vss"),           # xminvn
     ]
     y = sinks[0].y + 5.0
     high = y + max(dims[0] / dims[2] for dims, *nets in devices)
-    above = {net: (high + 0.5 + k * 1.0, high + 1.1 + k * 1.0) for k, net in enumerate(["nokr", "nokm", "sense", "vss", "nokb", "ok"])}
-    below = {net: (y - 1.3 - k * 1.0, y - 0.7 - k * 1.0) for k, net in enumerate(["nokm", "sense", "pd", "nokb"])}
+    lines = ["nokr", "nokm", "sense", "vss", "nfail", "nokb", "ok", "vddc"]
+    above = {net: (high + 0.5 + k * 1.0, high + 1.1 + k * 1.0) for k, net in enumerate(lines)}
+    # below on a 0.9 um pitch, so that the six lines clear the tie row under them
+    below = {net: (y - 1.3 - k * 0.9, y - 0.7 - k * 0.9) for k, net in enumerate(["nokm", "sense", "vss", "pd", "nokb", "nfail"])}
     spans, sense_right = small_row(s, "nmos", devices, right_x + 0.5, y, 1.0, above, below)
     for (side, net), (x1, x2) in spans.items():
-        if net != "nokr":
+        if net not in ("nokr", "vddc"):
             reach(net, *(above if side == "above" else below)[net], x1)
+    reach("vss", *below["vss"], sense_right - 0.6)
     right_end = sense_right + 0.5
 
     # vss: ties and sources to the spine; the channel's vss reaches tie0
@@ -555,27 +565,30 @@ def bias():
     s.vias("v2", spine[0], vss_s[0], spine[1], vss_s[1])
     s.box("m3", spine[0], tie0[0], spine[1], tie2[1])
 
-    # vdda well: the vbp diode, the ok copy and the pull-up
+    # vdda well: the vbp diode, the sense reference beside it, the ok copy and the pull-ups
     well_y = tie2[1] + 0.8
     ntap_b = (well_y + 0.8, well_y + 1.8)
-    y = ntap_b[1] + 0.8 + 4.2
+    y = ntap_b[1] + 0.8 + 5.4
     diode = s.mos("pmos", size["diode"], x0 + 0.5, y)
     vdda_p, vbp_p = bands(diode.y, diode.top, [1, 1], space=0.6)
-    vbp_g, pdb_g, nokm_g = (y - 1.5, y - 0.7), (y - 2.7, y - 1.9), (y - 3.9, y - 3.1)
+    vbp_g, pdb_g, nokm_g, nfail_g = ((y - 1.5 - k * 1.2, y - 0.7 - k * 1.2) for k in range(4))
     s.strap(diode, range(0, diode.ng + 1, 2), *vdda_p)
     s.strap(diode, range(1, diode.ng + 1, 2), *vbp_p)
     s.gate_to(diode, vbp_g)
-    copy = s.mos("pmos", size["ok_copy"], diode.right + 1.5, y)
+    ref = s.mos("pmos", size["sense_ref"], diode.right + 1.5, y)
+    copy = s.mos("pmos", size["ok_copy"], ref.right + 1.5, y)
     pullup = s.mos("pmos", size["bias_pu"], copy.right + 1.5, y)
-    s.single(copy, (vdda_p[0], min(vdda_p[1], copy.top - 0.06)), nokm_g, vbp_g)
-    s.single(pullup, (vdda_p[0], min(vdda_p[1], pullup.top - 0.06)), vbp_g, pdb_g)
+    nfail_pu = s.mos("pmos", size["nfail_pu"], pullup.right + 1.5, y)
+    for dev, drain, gate in ((ref, nfail_g, vbp_g), (copy, nokm_g, vbp_g), (pullup, vbp_g, pdb_g), (nfail_pu, nfail_g, pdb_g)):
+        s.single(dev, (vdda_p[0], min(vdda_p[1], dev.top - 0.06)), drain, gate)
     ntap_t = (diode.top + 1.0, diode.top + 2.0)
-    well_r = pullup.right + 1.5
+    well_r = nfail_pu.right + 1.5
     reach("vbp", *vbp_g, diode.x)
     reach("vbp", *vbp_p, diode.x)
     reach("nokm", *nokm_g, copy.x)
-    s.box("m2", diode.x - 1.0, pdb_g[0], pullup.right + 0.3, pdb_g[1])
-    s.box("m2", spine[0], vdda_p[0], pullup.right + 0.3, vdda_p[1])
+    reach("nfail", *nfail_g, ref.x)
+    s.box("m2", diode.x - 1.0, pdb_g[0], nfail_pu.right + 0.3, pdb_g[1])
+    s.box("m2", spine[0], vdda_p[0], nfail_pu.right + 0.3, vdda_p[1])
     s.vias("v2", spine[0], vdda_p[0], spine[1], vdda_p[1])
     for band in (ntap_b, ntap_t):
         s.tie("ntap1", x0, band[0], well_r - 0.8, band[1], left=spine[0])
@@ -618,17 +631,37 @@ def bias():
         s.vias("v2", right_w, band[0] + 0.1, right_w + 1.0, band[1] - 0.1)
     s.box("m3", right_w, ntap_c[0] + 0.1, right_w + 1.0, ntap_v[1] - 0.1)
     s.label("m3", "vddc", right_w + 0.5, ntap_c[1])
+
+    # vddc on down to the follower's drain, the highest line of the NMOS row
+    vddc_l = above["vddc"]
+    x1, x2 = spans[("above", "vddc")]
+    s.box("m3", right_w, vddc_l[0], right_w + 1.0, ntap_c[1])
+    s.box("m2", min(x1, right_w), vddc_l[0], max(x2, right_w + 1.0), vddc_l[1])
+    s.vias("v2", right_w, vddc_l[0], right_w + 1.0, vddc_l[1])
+
+    # nokb's capacitor to vddc at the vddc well's right edge: its Metal5 bottom plate on vddc,
+    # joined to the well's Metal3 vertical beneath it, faces the circuit; its TopMetal1 plate
+    # on nokb is reached from nokb's line at the inverter's gate through a stack and a strap
+    cnv_w, cnv_l = size["cnv"]
+    mx, my = right_w + 0.6, ntap_v[1] - 0.1 - 0.6 - cnv_l
+    s.pcell("cmim", {"w": f"{cnv_w:g}u", "l": f"{cnv_l:g}u"}, mx, my)
+    s.stack("m3", "m5", right_w, my - 0.6, right_w + 1.0, my + 1.4)
+    isl = (inv.x - 0.2, inv.x + 0.9)
+    s.stack("m2", "m5", isl[0], nokb_l[0], isl[1], nokb_l[1])
+    s.box("m5", isl[0], nokb_l[0] - 0.4, isl[1], nokb_l[1] + 0.4)
+    s.vias("tv1", isl[0], nokb_l[0] - 0.4, isl[1], nokb_l[1] + 0.4, size=0.42, space=0.42, inset=0.1)
+    s.box("tm1", isl[0] - 0.5, nokb_l[0] - 0.7, mx + 1.0, nokb_l[1] + 0.7)
     s.box("psd", chain[0].x - 0.3, chain[0].y - 1.0, chain[0].right + 0.3, chain[-1].top + 0.4)
     s.box("nwell", xw - 0.6, well_y, right_w + 0.6, ntap_v[1] + 0.8)
 
     # channel verticals
-    ends = {"vbp": vbp_p[1], "nokm": nokm_g[0], "vss": chain[-1].y - 0.95, "nokb": nokb_l[0], "ok": ok_l[0]}
+    ends = {"vbp": vbp_p[1], "nokm": nokm_g[0], "nfail": nfail_g[0], "vss": chain[-1].y - 0.95, "nokb": nokb_l[0], "ok": ok_l[0]}
     for net, (x1, x2) in channel.items():
         if net == "sense":
-            # only between its own two lines, so that ok's and nokb's lines do not cross it
+            # only between its own two lines, so that the lines of ok, nokb and nfail do not cross it
             s.box("m3", x1, below["sense"][0], x2, above["sense"][1])
             continue
-        s.box("m3", x1, tie0[0] + 0.1 if net == "vss" else tie0[1] + 0.5, x2, max(ends.get(net, 0), tie2[1]) + 0.8)
+        s.box("m3", x1, tie0[0] + 0.1 if net == "vss" else tie0[1] + 0.1, x2, max(ends.get(net, 0), tie2[1]) + 0.8)
 
     s.box("tgo", x0 - 1.5, tie0[0] - 0.5, max(right_w, right_end) + 1.5, ntap_v[1] + 1.2)
     for k, net in enumerate(("ibias", "vbp", "sense", "ok", "pd")):

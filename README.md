@@ -25,12 +25,14 @@ The input pair of the OTA has its n-well on vdda rather than on its common sourc
 effect raises the pair's threshold by about 0.5 V at the bottom of the range, which keeps the
 pair saturated with vin at 0.15 V.
 
-ok tells the core that the path works. A replica of the OTA's input side (a 1/50 copy of
-the tail and one pair device at the pair's current density, its gate on the selected input)
-sends its current to beryl_bias, which compares it with 70 % of its nominal value taken from
-the bench current. ok rises only while the bench current is present and the replica is
-biased, so it stays low while vdda is too low for the selected input, and it is 0 in
-power-down.
+ok tells the core that the path works. A replica of the OTA's input side (a tenth of a tail
+unit, 2 uA, through one device with its gate on the selected input, at 16 times the pair's
+current per square so that it starves before the pair does) sends its current to beryl_bias.
+There a diode and a 1:1 copy set it against 70 % of its nominal value taken from the bench
+current, on a small node of its own; once the replica falls short, an NMOS follower from vddc
+pulls ok low within nanoseconds, so that ok falls in a vdda dip before out leaves its input.
+ok rises only while the bench current is present and the replica is biased, so it stays low
+while vdda is too low for the selected input, and it is 0 in power-down.
 
 ## Pins
 
@@ -61,23 +63,26 @@ are not drawn and stay schematics with estimated wire loads and coupling.
 
 | cell | size | area | extracted wiring |
 |---|---|---|---|
-| beryl_ota | 140.7 x 81.9 um | 11,523 um2 | 543 fF |
-| beryl_bias | 64.2 x 55.1 um | 3,535 um2 | 208 fF |
+| beryl_ota | 140.7 x 81.9 um | 11,523 um2 | 544 fF |
+| beryl_bias | 71.1 x 56.3 um | 4,004 um2 | 247 fF |
 
 Areas are those signoff prints, and the extracted wiring is the sum of the capacitors in each
-cell's extraction, both from `signoff run signoff/beryl_core.toml` on the redrawn core
-(build/signoff/beryl_core, 2026-12-25, SIGNOFF PASS).
+cell's extraction (the wiring only, not the 5 x 5 um capacitor on nokb), both from `signoff run
+signoff/beryl_core.toml` on the core with the fast path sense (build/signoff/beryl_core,
+2026-12-26, SIGNOFF PASS).
 
-In the bias, ok leaves the inverter beside the replica's sense node, which is a
-high-impedance comparator node. A vss line runs between the two on Metal2 and on Metal3, and
-the sense line on Metal3 stops at its own two Metal2 lines, so that ok and nokb do not cross
-it. In that run's extraction (build/signoff/beryl_core/netlists/beryl_bias.spice) ok couples
-to sense by 0.0056 fF, against 3.75 fF in the extraction of the earlier drawing (0653913,
-`signoff extract`). Sense carries about 11 fF of wiring in the two cells and about 20 fF with
-its devices, so a full edge of ok moves it by about 0.3 mV. That estimate comes from the
-capacitances, because in powerseq sense swings by some 25 mV of its own during ok's edge at
-the trip. Row ok_rises_once (powerseq) holds ok to exactly one rise on a 100 us vdda ramp at
-every corner.
+In the bias, the replica's current enters a diode (sense) beside the inverter that drives ok,
+the follower's gate node nfail and its output nokb. A vss line runs between sense and the
+others on Metal3 in the routing channel and on Metal2 above and below the sense devices' row,
+and the sense line on Metal3 stops at its own two Metal2 lines, so that none of ok, nokb and
+nfail crosses it. In that run's extraction (build/signoff/beryl_core/netlists/beryl_bias.spice)
+sense couples to ok by 0.0054 fF, to nokb by 0.0089 fF and to nfail by 0.093 fF, against
+3.75 fF from ok in the extraction of the drawing before the vss shields (0653913, `signoff
+extract`); sense carries 15 fF of wiring in the two cells. nokb has a 5 x 5 um MIM capacitor
+(38 fF) to vddc beside the vddc well, with its Metal5 plate on vddc facing the circuit below,
+so that ok stays low while vddc comes up before vdda. Row ok_rises_once (powerseq) holds ok
+to exactly one rise on a 100 us vdda ramp (met at tt, slow_cold and fast_hot in `signoff sim
+signoff/beryl_tap.toml powerseq` runs on this core, 2026-12-26).
 
 The extraction is capacitance only (parasitics = "c"). No wire, well or substrate resistance
 is extracted, so no bench can show coupling through the wells or the substrate. The separate

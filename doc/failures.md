@@ -56,18 +56,22 @@ Open: the row neg_input_current stays pending at fast_hot with its best figure.
 
 ## brownout: ready stays high while out leaves ain0 in a vdda dip
 The brownout bench reads ch0 at 1.6 V while vdda falls from its corner value to 2.0 V in
-1 us, stays there 20 us and comes back in 1 us, with the controller in the loop. ok falls
-only once vdda is at 2.0 V, 1.23, 1.48 and 1.26 us after the dip starts at tt, slow_cold and
-fast_hot, while out is more than 5 mV from ain0 from vdda 2.24, 2.32 and 2.11 V on. ready,
-high until ok falls, sees 29.4, 27.0 and 17.9 mV of error (row brownout_ready_err; `signoff
-sim` runs, extracted OTA and bias, other blocks as schematics). The path sense in beryl_bias
-drops ok only when the OTA's replica current is below 70 % of its share, which the tail
-reaches near 2.0 V, after the output has moved. At fast_hot out is back within 0.1 mV at a
-steady 2.0 V, so the error there comes from the 1 V/us edge itself. ready falls 2.3 to 2.8
-tck after the controller sees ok fall and rises again 4.6 to 4.9 us after vdda is back, as
-the rows ask. Open: ok must fall before the output leaves its input (a sense that trips
-earlier, or a supply monitor), which changes the drawn bias; the row stands in
-signoff/pending.
+1 us, stays there 20 us and comes back in 1 us, with the controller in the loop. ok fell
+only once vdda was at 2.0 V, 1.23, 1.48 and 1.26 us after the dip started at tt, slow_cold
+and fast_hot, while out was more than 5 mV from ain0 from vdda 2.24, 2.32 and 2.11 V on, so
+ready saw 29.4, 27.0 and 17.9 mV of error (row brownout_ready_err, limit 5 mV). Cause: the
+replica (a 1/50 tail, 0.4 uA, through a device at the pair's current density) starved only
+together with the pair, and its current, compared on a high-impedance node against 0.28 uA,
+let nokb rise only through the 80 nA pull-ups, in about 200 ns. Fix: the replica carries
+2 uA (tail 5/1 um) through a 3.5/2 um device at 16 times the pair's current per square, which
+starves about 0.25 V of vdda before the pair; in beryl_bias a diode and a 1:1 copy put that
+current onto a small node, nfail, against 1.4 uA from vbp, and an NMOS follower from vddc
+lifts nokb within nanoseconds once nfail rises; a PMOS holds nfail at vdda in power-down.
+ok now falls at vdda 2.41, 2.50 and 2.28 V, 0.68, 0.50 and 0.82 us into the dip, and
+brownout_ready_err reads 1.90, 1.74 and 2.23 mV; ready falls 2.29, 2.55 and 2.37 tck after
+the controller sees ok fall and rises again 4.85, 5.07 and 4.71 us after vdda is back
+(`signoff sim signoff/beryl_tap.toml brownout`, extracted OTA and bias, other blocks as
+schematics, 2026-12-26).
 
 ## brownout bench: the macro stayed in power-down, and ok read late
 - The first run never left power-down: pd falls and en rises one clock apart at the reset
@@ -187,6 +191,16 @@ ways, each mended in the script:
   and sense moves about 25 mV during ok's edge, most of it the trip itself. Row ok_rises_once
   counts ok's rises in that ramp.
 
+## layout: nokb beside sense in the fast sense's row
+The first drawing of the new sense row ran nokb's gate line 2 um below sense's on Metal2,
+with pd's line between them over only part of their length: 0.30 fF from nokb onto sense.
+A vss line now runs between sense's line and the others below the row as well as above it,
+the six gate lines on a 0.9 um pitch so that the lowest clears the tie row's Metal1 (a
+1.0 um pitch brought it to M1.b), and the channel's verticals start lower to reach it:
+0.0089 fF from nokb, 0.0054 fF from ok and 0.093 fF from nfail onto sense (`signoff run
+signoff/beryl_core.toml`, 2026-12-26). Moving the row up by 1 um instead had put nfail's
+line across pd's in the channel (LVS).
+
 ## powerseq: time step collapse on the slow vdda ramp
 With the redrawn core extracted, the slow vdda ramp stopped at slow_cold with 'timestep too
 small' at 72.8 us, vdda near 0.68 V; the same deck on the earlier extraction passed. The ramp
@@ -194,12 +208,22 @@ now runs with steps of at most 20 ns instead of 100 ns, and completes at every c
 cause in the simulator is not known.
 
 ## powerseq: ok pulses while vddc comes up
-With vdda off and vddc ramped up in 1 us, ok follows vddc to 1.08 V and stays above half of
-vddc from 0.69 to 1.06 us (tt), while pd is high; slow_cold and fast_hot show the same pulse
-(0.94 and 1.00 V, 0.44 and 0.46 us). The three 0.5/10 um pull-ups charge nokb
-at about 80 nA, slower than vddc rises, so the vddc inverter sees a low input. ok_rises counts
-only after pd's first fall, so this pulse is not in its figure, and ok_before_vdda starts at
-2 us. Open: nothing in the macro holds ok low during the vddc ramp itself.
+With vdda off and vddc ramped up in 1 us, ok followed vddc to 1.08 V and stayed above half of
+vddc from 0.69 to 1.06 us (tt), while pd was high; slow_cold and fast_hot showed the same pulse
+(0.94 and 1.00 V, 0.44 and 0.46 us). Cause: the three 0.5/10 um pull-ups charge nokb at about
+80 nA, slower than vddc rises, so the vddc inverter sees a low input; with vdda off nothing
+else acts, so neither the fast sense's follower nor the PMOS that holds nfail at vdda in
+power-down removed it (1.14 V at tt, above half of vddc from 0.74 to 1.10 us). Fix: a
+capacitor from nokb to vddc, so that nokb rides up with vddc. Tried with ideal capacitors at
+tt: 10 fF left a 0.67 V pulse (0.09 us above half of vddc), 20 fF 0.26 V, 40 fF 0.17 V, 55 fF
+0.168 V; 38 fF gave 0.20 V at slow_cold and 0.12 V at fast_hot, and 55 fF still 0.197 V at
+slow_cold: what is left is ok's own coupling to vddc while vddc is below the inverter NMOS's
+threshold, which more capacitance on nokb does not remove. The cell has a 5 x 5 um MIM (38
+fF); with it drawn and extracted ok peaks at 0.174, 0.202 and 0.125 V at tt, slow_cold and
+fast_hot and never reaches half of vddc. It delays ok's rise after the vdda step by about
+80 ns (powerseq t_ok_us 1.00 against 0.92 us at tt). These figures come from a copy of
+powerseq's first case run to 3 us in ngspice on the cells that `signoff sim` extracted, not
+from a row: ok_before_vdda starts at 2 us and ok_rises counts only after pd's first fall.
 
 ## model: bench decks and fits
 - model_follower.sp: after the operating points ran, `setplot noise1` found no plot, since the
