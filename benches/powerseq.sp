@@ -1,6 +1,7 @@
 BerylTap power sequence: vdda 50 us after vddc, no bench current, a slow vdda ramp
 
-* case 1 (ibench = 10 uA): ok must stay low until vdda is up, then the path works
+* case 1 (ibench = 10 uA): ok must stay low while vddc comes up and until vdda is up, then
+* the path works
 * case 2 (ibench = 0): ok must stay low with both supplies up
 * case 3 (vdda ramped in 100 us): out must follow ain0 = 1.6 V by the time ok rises, and ok
 * must rise exactly once (counted by ok_rises.py from powerseq_ramp)
@@ -36,6 +37,9 @@ vpd pd_s 0 pwl(0 0 1u {vddc} 2u {vddc} 2.002u 0)
 .control
 set num_threads=1
 tran 20n 80u 0 100n uic
+* vddc ramps in the first 1 us with vdda off and pd high: nothing of vdda can hold ok low,
+* so only nokb's capacitance to vddc keeps it from a pulse
+meas tran ok_ramp max v(ok) from=0 to=2u
 meas tran ok_pre max v(ok) from=2u to=50u
 meas tran vc find v(vddc) at=40u
 let thr = 0.5 * vc
@@ -44,6 +48,7 @@ meas tran vfin find v(out) at=80u
 meas tran vin_fin find v(ain0) at=80u
 let t_ok = (tok - 50u) * 1e6
 let err = abs(vfin - vin_fin) * 1000
+echo ok_ramp_v = $&ok_ramp
 echo ok_pre_v = $&ok_pre
 echo t_ok_us = $&t_ok
 echo late_err_mv = $&err
