@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import bisect
+import math
 import os
 import re
 import subprocess
@@ -11,20 +12,56 @@ RTL = ROOT / "rtl" / "beryl_ctrl.sv"
 TB = ROOT / "tb" / "beryl_ctrl_tb.sv"
 RESET_TB = ROOT / "tb" / "beryl_ctrl_reset_tb.sv"
 SUPPLIES = ROOT / "benches" / "supplies.inc"
+MUX = ROOT / "cells" / "beryl_mux.sp"
 
 TCK_NS = 20.0
-CHANNEL = 3
-# allowances from the controller's pins to the switch's nmos gate
-MAKE_NS = 100.0   # ls rise 50 + the switch's own ~50 ns make
-BREAK_NS = 70.0   # ls fall 50 + sw_off 20
 EDGE_NS = 2.0     # dac edges, 0 to vddc
 OUT_NS = 5.0      # clock to output; steps shorter than it never cut back into icarus' past
 STEP_NS = 4.0     # largest analog step
+# ngspice's default tolerance in place of the macro's reltol = 1e-4 (a control path, no uV
+# figure): on the first 300 cycles at tt each gate's worst make and break agree within
+# 0.03 ns and the run takes half the time; KLU takes a quarter off again. A largest step
+# above 4 ns stopped runs with 'timestep too small' (doc/failures.md)
+OPTIONS = "reltol=1e-3 klu"
+START_NS = 1200.0  # comparison from here: supplies up, reset released, latches set
 STARTED = "beryl_ctrl_cosim started"
 # what d_cosim and the icarus shim say when the two simulations lose step
 COSIM_TROUBLE = re.compile(r"time reversal|behind vtime|impossible delay|event is in the past"
                            r"|mismatched XSPICE|Cannot open|failed to load|shim failed"
                            r"|queue overflow|^\s*error\b", re.I | re.M)
+
+# the 15 switches of beryl_mux by the decoder output that drives each; tpark is driven by tmb
+SWITCHES = ([(f"on{k}", f"xsw{k}") for k in range(9)]
+            + [(f"tap{j}", f"xtap{j}") for j in range(1, 5)]
+            + [("park", "xpark"), ("tpark", "xtpark")])
+GATES = [name for name, _ in SWITCHES]
+GATE_PROBES = [f"v(xmux.{inst}.gn)" for _, inst in SWITCHES]
+# switches that put different sources onto one bus
+BUSES = {"vin": [f"on{k}" for k in range(9)] + ["park"],
+         "tapbus": [f"tap{j}" for j in range(1, 5)] + ["tpark"]}
+PINS = ["sel0", "sel1", "sel2", "en", "tm", "pd", "ready"]
+PIN_PROBES = [f"v({n}_s)" for n in PINS]
+PROBES = GATE_PROBES + PIN_PROBES
+# a gate is off below OFF_V and fully on above half of vdda; between the two it agrees with
+# neither command. At 0.3 V the switch's nmos (20/0.6 um) passes 35 nA with 1.6 V across at
+# ff and 105 C, against 2.5 uA at 0.5 V
+OFF_V = 0.3
+
+# allowances from a command edge at the controller's pins to the gate, sized from the worst
+# delays that this bench measured at the three corners (schematic, these requests, `signoff
+# sim signoff/beryl_tap.toml ctrl_sim --corner C`; make to gn at vdda/2, break to gn at
+# OFF_V). The make is mostly the switch's own rc delay (rppd into cmim), slowest at slow_cold,
+# worst on ch3; the break is the shifter, decoder and gate drivers, slowest on tpark, which
+# tmb drives straight from the tm shifter
+MEASURED_MAKE_NS = {"tt": 55.49, "slow_cold": 66.12, "fast_hot": 48.60}
+MEASURED_BREAK_NS = {"tt": 4.40, "slow_cold": 5.23, "fast_hot": 4.49}
+# 25 %: the crossing corners (doc/crossings.md) take the blocks' own delays up to 21 % past
+# the slowest of the three corners (shifter fall 5.93 against 4.89 ns, switch break 1.54
+# against 1.29 ns, switch make gap 62.1 against 58.9 ns), and a make or break twice as slow
+# as the slowest measured still fails
+MARGIN = 1.25
+MAKE_NS = math.ceil(max(MEASURED_MAKE_NS.values()) * MARGIN)           # 83 ns
+BREAK_NS = math.ceil(max(MEASURED_BREAK_NS.values()) * MARGIN * 2) / 2  # 7.0 ns
 
 # one input vector and one output vector, first port at the msb (ivlng maps big-endian)
 WRAPPER = f"""`timescale 1ns / 1ps
@@ -39,42 +76,52 @@ module beryl_ctrl_cosim (
 endmodule
 """
 
-# requests: at cycle k the inputs move 5 ns after rising edge k
-CYCLES = 960
-OK_RISE = 150
-REQUESTS = [
+# requests: at cycle k the inputs move 5 ns after rising edge k. A request reaches the pins
+# at the next edge (en low), sel, tm and pd follow 4 cycles later and en 5; a make takes about
+# 3 cycles more. Requests that move the gates lie SPACING cycles apart
+OK_RISE = 60
+SPACING = 20
+REQUESTS = ([
     (0, dict(rst_n=0, ok=0, sel=0, tm=0, en=0, pd=1)),
-    (75, dict(rst_n=1)),  # supplies up
-    (100, dict(pd=0, sel=3, en=1)),
-    (OK_RISE, dict(ok=1)),
-    (180, dict(sel=2)),
-    (210, dict(sel=3)),
-    (240, dict(tm=1)),  # ch8
-    (270, dict(tm=0)),
-    (440, dict(pd=1)),  # ready by now
-    (445, dict(ok=0)),
-    (480, dict(pd=0)),
-    (500, dict(ok=1)),
-    (540, dict(en=0)),
-    (570, dict(en=1)),
-    (600, dict(sel=4)),
-    (602, dict(sel=3)),  # inside the break
-    (640, dict(sel=5)),
-    (680, dict(sel=3)),  # inside ch5's settle
-    (720, dict(en=0)),
-    (750, dict(en=1)),
-    (756, dict(sel=4)),  # en high for one cycle
-    (800, dict(sel=3)),
-    (860, dict(rst_n=0)),  # reset while on
-    (863, dict(rst_n=1)),
+    (55, dict(rst_n=1)),  # supplies up at 1 us
+    (OK_RISE, dict(pd=0, en=1, ok=1)),  # channel 0; the wake count starts
 ]
+    # every channel code, then every code in test mode: taps 1 to 4, twice (sel2 ignored)
+    + [(OK_RISE + SPACING * k, dict(sel=k)) for k in range(1, 8)]
+    + [(OK_RISE + SPACING * 8, dict(tm=1, sel=0))]
+    + [(OK_RISE + SPACING * (8 + k), dict(sel=k)) for k in range(1, 8)]
+    + [
+    (380, dict(tm=0, sel=3)),  # held past the wake and settle counts: ready rises
+    (500, dict(en=0)),
+    (530, dict(en=1)),
+    (560, dict(pd=1)),  # power-down while on, and ok lost
+    (565, dict(ok=0)),
+    (600, dict(pd=0)),
+    (620, dict(ok=1)),  # the wake count starts again
+    (640, dict(sel=4)),
+    (642, dict(sel=3)),  # inside the break
+    (680, dict(sel=5, tm=1)),
+    (682, dict(tm=0)),  # test mode asked for two cycles
+    (720, dict(sel=3)),
+    (760, dict(en=0)),
+    (790, dict(en=1)),
+    (796, dict(sel=4)),  # inside the settle: a make cut short
+    (840, dict(sel=7)),
+    (980, dict(tm=1, pd=1)),  # power-down with test mode asked for
+    (1010, dict(pd=0)),  # tap 4 and ch8 straight from power-down
+    (1050, dict(en=0)),  # en in test mode
+    (1080, dict(en=1)),
+    (1340, dict(rst_n=0)),  # reset while on
+    (1343, dict(rst_n=1)),  # back to tap 4
+])
+CYCLES = 1970
 FIELDS = ["rst_n", "ok", "sel", "tm", "en", "pd"]
-PROBES = [f"v(xsw{CHANNEL}.gn)"] + [f"v({n}_s)" for n in
-                                     ("sel0", "sel1", "sel2", "en", "tm", "pd", "ready")]
 
 
 class BenchError(Exception):
     pass
+
+
 
 
 def figure(text, name):
@@ -102,8 +149,11 @@ def icarus(folder, tb, name, log):
 
 def source_lines(requests, cycles):
     """d_source lines: the request inputs, and the clock, first rising edge at 10 ns."""
-    state, lines = {}, []
+    state, lines, last = {}, [], -1
     for cycle, change in requests:
+        if cycle <= last:
+            raise BenchError(f"cycle {cycle}: requests out of order")
+        last = cycle
         state.update(change)
         if set(state) != set(FIELDS):
             raise BenchError(f"cycle {cycle}: request leaves {set(FIELDS) - set(state)} unset")
@@ -120,10 +170,11 @@ def source_lines(requests, cycles):
 
 def deck(header, netlist, vvp, vddc, stop_ns):
     probes = " ".join(PROBES)
-    return f"""beryl_ctrl co-simulated with the macro's control path, channel {CHANNEL}
+    return f"""beryl_ctrl co-simulated with the macro's control path and all fifteen switches
 .include {header}
 .include {netlist}
 .include {SUPPLIES}
+.include {MUX}
 
 * controller: icarus through d_cosim, clock and requests from digital sources
 aclk [clk] clk_src
@@ -155,7 +206,7 @@ cpd pd 0 50f
 * ready is only observed
 rready ready_s 0 1meg
 
-* control path as beryl_tap and beryl_mux wire it
+* control path as beryl_tap wires it
 xls0 sel0 s0 s0b vdda vddc 0 beryl_ls
 xls1 sel1 s1 s1b vdda vddc 0 beryl_ls
 xls2 sel2 s2 s2b vdda vddc 0 beryl_ls
@@ -165,16 +216,34 @@ xpdls pd pda pdab vdda vddc 0 beryl_pdls
 * wire estimate of beryl_tap, pd and pdb reach every block
 cw_pda pda 0 80f
 cw_pdab pdab 0 80f
-* the other decoder outputs drive no switch here
-xdec s0 s0b s1 s1b s2 s2b ena enab tma tmab pda pdab on0 on1 on2 on3 on4 on5 on6 on7 on8
-+ tap1 tap2 tap3 tap4 park vdda 0 beryl_dec
-xsw{CHANNEL} ain{CHANNEL} vin on{CHANNEL} vdda 0 beryl_sw
 
-* observed node through 1 kohm, vin bus wire as beryl_mux
-vain ain_s 0 0.9
-rain ain_s ain{CHANNEL} 1k
-cw_vin vin 0 60f
+* beryl_mux: the decoder and its fifteen switches
+xmux ain0 ain1 ain2 ain3 ain4 ain5 ain6 ain7 t1 t2 t3 t4 vin
++ s0 s0b s1 s1b s2 s2b ena enab tma tmab pda pdab vdda 0 beryl_mux
+xdiv tp_hi 0 t1 t2 t3 t4 0 beryl_div
+vtphi tp_hi 0 2.0
 
+* observed nodes through 1 kohm at distinct levels
+vain0 ain0_s 0 0.20
+vain1 ain1_s 0 0.35
+vain2 ain2_s 0 0.50
+vain3 ain3_s 0 0.65
+vain4 ain4_s 0 0.80
+vain5 ain5_s 0 0.95
+vain6 ain6_s 0 1.10
+vain7 ain7_s 0 1.25
+rain0 ain0_s ain0 1k
+rain1 ain1_s ain1 1k
+rain2 ain2_s ain2 1k
+rain3 ain3_s ain3 1k
+rain4 ain4_s ain4 1k
+rain5 ain5_s ain5 1k
+rain6 ain6_s ain6 1k
+rain7 ain7_s ain7 1k
+* the ota's input pair on vin, estimate
+cvin vin 0 0.3p
+
+.options {OPTIONS}
 .save {probes}
 .control
 set num_threads=1
@@ -188,15 +257,20 @@ wrdata gate.txt {probes}
 
 
 def read_record(path, columns=PROBES):
-    """{name: [values]} of a wrdata file with one time column and a header line."""
+    """{name: [values]} of a wrdata file with one time column and a header line; leading
+    lines that start with # are a note on where the record came from."""
     if not path.is_file():
         raise BenchError(f"{path.name}: missing")
     rows = path.read_text().splitlines()
+    skip = 0
+    while skip < len(rows) and rows[skip].startswith("#"):
+        skip += 1
+    rows = rows[skip:]
     names = rows[0].split() if rows else []
     if names != ["time"] + columns:
         raise BenchError(f"{path.name}: header {names}, expected time and {columns}")
     record = {name: [] for name in names}
-    for number, row in enumerate(rows[1:], 2):
+    for number, row in enumerate(rows[1:], skip + 2):
         if not row.strip():
             continue
         cells = row.split()
@@ -214,52 +288,188 @@ def read_record(path, columns=PROBES):
     return record
 
 
-def commanded(record, vddc, channel=CHANNEL):
-    """1 where the controller's pins turn the channel on: en, sel = channel, tm = 0, pd = 0."""
-    hi = vddc / 2
-    out = []
-    for k in range(len(record["time"])):
-        bit = lambda name: record[f"v({name}_s)"][k] > hi
-        sel = bit("sel0") + 2 * bit("sel1") + 4 * bit("sel2")
-        out.append(int(bit("en") and sel == channel and not bit("tm") and not bit("pd")))
+def decode(sel, en, tm, pd):
+    """{gate: 0/1} that the controller's pins command, as the macro's truth table has it."""
+    act = en and not pd
+    out = {f"on{k}": int(act and not tm and sel == k) for k in range(8)}
+    out["on8"] = int(act and tm)
+    for j in range(1, 5):
+        out[f"tap{j}"] = int(act and tm and (sel & 3) == j - 1)
+    out["park"] = int(not act)
+    out["tpark"] = int(not tm)
     return out
 
 
-def at(times, values, t):
-    """The sample at or before t."""
-    k = bisect.bisect_right(times, t) - 1
-    if k < 0 or t > times[-1]:
-        raise BenchError(f"no record at {t * 1e9:.1f} ns")
-    return values[k]
+def pin_bits(record, vddc):
+    hi = vddc / 2
+    return {name: [int(v > hi) for v in record[f"v({name}_s)"]] for name in PINS}
 
 
-def transitions(times, bits):
-    """(time, new value) at each change of a 0/1 trace."""
-    return [(times[k], bits[k]) for k in range(1, len(bits)) if bits[k] != bits[k - 1]]
+def commanded(record, vddc):
+    """{gate: [0/1 at each time point]} from the controller's pins."""
+    bits = pin_bits(record, vddc)
+    out = {gate: [] for gate in GATES}
+    for k in range(len(record["time"])):
+        sel = bits["sel0"][k] + 2 * bits["sel1"][k] + 4 * bits["sel2"][k]
+        for gate, value in decode(sel, bits["en"][k], bits["tm"][k], bits["pd"][k]).items():
+            out[gate].append(value)
+    return out
 
 
-def gate_mismatches(times, command, gate, samples, make_s, break_s):
-    """Samples where the gate differs from the command, past the make or break allowance."""
-    changes = transitions(times, command)
-    change_times = [t for t, _ in changes]
-    bad = 0
-    for t in samples:
-        c, g = at(times, command, t), at(times, gate, t)
-        if c == g:
+def cross(times, values, k, level):
+    """Time at which the segment from point k - 1 to k crosses level, interpolated."""
+    a, b = values[k - 1], values[k]
+    if a == b:
+        return times[k]
+    f = min(max((level - a) / (b - a), 0.0), 1.0)
+    return times[k - 1] + f * (times[k] - times[k - 1])
+
+
+def command_edges(record, vddc, command):
+    """(index, time, new value) at each change of a command: the time is that of the last
+    pin to cross vddc/2 between the two points."""
+    times, hi = record["time"], vddc / 2
+    edges = []
+    for k in range(1, len(command)):
+        if command[k] == command[k - 1]:
             continue
-        k = bisect.bisect_right(change_times, t) - 1
-        since = t - change_times[k] if k >= 0 else float("inf")
+        crossings = []
+        for name in PINS[:-1]:
+            trace = record[f"v({name}_s)"]
+            if (trace[k - 1] > hi) != (trace[k] > hi):
+                crossings.append(cross(times, trace, k, hi))
+        edges.append((k, max(crossings) if crossings else times[k], command[k]))
+    return edges
+
+
+def gate_states(values, vdd, off_v=OFF_V):
+    """1 fully on, 0 off, None in between, at each point."""
+    return [1 if v > vdd / 2 else 0 if v < off_v else None for v in values]
+
+
+def reach(times, values, k0, k1, value, vdd, off_v=OFF_V):
+    """First time in points k0..k1 (exclusive) at which the gate reaches the state value,
+    interpolated; None if it does not."""
+    level = vdd / 2 if value else off_v
+    for k in range(max(k0, 1), k1):
+        if (values[k] > level) == bool(value) and (values[k - 1] > level) != bool(value):
+            return cross(times, values, k, level)
+    return None
+
+
+def delays(times, values, edges, vdd, off_v=OFF_V):
+    """(make, break) lists of delays from each command edge to the gate reaching the
+    commanded state before the next edge; edges that find the gate there already, or that
+    the next edge overtakes, give none."""
+    makes, breaks = [], []
+    ends = [k for k, _, _ in edges[1:]] + [len(times)]
+    for (k, t, value), end in zip(edges, ends):
+        state = gate_states([values[k - 1]], vdd, off_v)[0]
+        if state == value:
+            continue
+        hit = reach(times, values, k - 1, end, value, vdd, off_v)
+        if hit is not None:
+            (makes if value else breaks).append(max(hit - t, 0.0))
+    return makes, breaks
+
+
+def mismatch_cycles(times, command, edges, states, start_s, make_s, break_s):
+    """Clock cycles (from the first edge at 10 ns) with a point past start_s at which the
+    gate differs from the command longer than the make or break allowance."""
+    edge_at = [k for k, _, _ in edges]
+    edge_t = [t for _, t, _ in edges]
+    bad = set()
+    for k in range(bisect.bisect_left(times, start_s), len(times)):
+        c = command[k]
+        if states[k] == c:
+            continue
+        j = bisect.bisect_right(edge_at, k) - 1
+        since = times[k] - edge_t[j] if j >= 0 else float("inf")
         if since > (make_s if c else break_s):
-            bad += 1
+            bad.add(int((times[k] * 1e9 - 10.0) // TCK_NS))
     return bad
 
 
-def record_mismatches(record, vdd, vddc, samples, make_s=MAKE_NS * 1e-9,
-                      break_s=BREAK_NS * 1e-9):
-    """Gate disagreements of the probed switch in a wrdata record, at the sample times."""
-    gate = [int(v > vdd / 2) for v in record[f"v(xsw{CHANNEL}.gn)"]]
-    return gate_mismatches(record["time"], commanded(record, vddc), gate, samples, make_s,
-                           break_s)
+def spans(times, values, level):
+    """(from, to) of each span above level, interpolated; a span open at either end of the
+    record runs to that end."""
+    out, begin = [], times[0] if values[0] > level else None
+    for k in range(1, len(times)):
+        above, was = values[k] > level, values[k - 1] > level
+        if above and not was:
+            begin = cross(times, values, k, level)
+        elif was and not above:
+            out.append((begin, cross(times, values, k, level)))
+            begin = None
+    if begin is not None:
+        out.append((begin, times[-1]))
+    return out
+
+
+def touch_time(span_lists, start_s):
+    """Time after start_s during which two or more of the span lists are open at once."""
+    events = []
+    for spans_of in span_lists:
+        for a, b in spans_of:
+            a, b = max(a, start_s), max(b, start_s)
+            if b > a:
+                events += [(a, 1), (b, -1)]
+    events.sort(key=lambda e: (e[0], e[1]))
+    total, level, last = 0.0, 0, None
+    for t, step in events:
+        if level >= 2:
+            total += t - last
+        level += step
+        last = t
+    return total
+
+
+def codes_held(record, vddc, start_s, hold_s):
+    """(sel, tm) codes that the pins held with en high and pd low for hold_s in all after
+    start_s: a code seen only while the pins pass through it does not count."""
+    bits, times = pin_bits(record, vddc), record["time"]
+    held = {}
+    for k in range(1, len(times)):
+        if times[k - 1] < start_s or not bits["en"][k - 1] or bits["pd"][k - 1]:
+            continue
+        code = (bits["sel0"][k - 1] + 2 * bits["sel1"][k - 1] + 4 * bits["sel2"][k - 1],
+                bits["tm"][k - 1])
+        held[code] = held.get(code, 0.0) + times[k] - times[k - 1]
+    return {code for code, span in held.items() if span >= hold_s}
+
+
+def judge(record, vdd, vddc, start_s=START_NS * 1e-9, make_s=MAKE_NS * 1e-9,
+          break_s=BREAK_NS * 1e-9, off_v=OFF_V):
+    """Figures of a record: gate_mismatches ((gate, cycle) pairs), cycles compared, touch_ns,
+    make_ns and break_ns (worst measured delays), and the makes and breaks measured."""
+    times = record["time"]
+    if times[0] > start_s or times[-1] <= start_s:
+        raise BenchError("the record does not span the comparison's start")
+    missing = [f"{'tm ' if tm else ''}{sel}" for tm in (0, 1) for sel in range(8)
+               if (sel, tm) not in codes_held(record, vddc, start_s, make_s)]
+    if missing:
+        raise BenchError(f"the pins never held code {', '.join(missing)} with en high and "
+                         "pd low for the make allowance")
+    commands = commanded(record, vddc)
+    bad, makes, breaks, spans_of = 0, [], [], {}
+    for gate, probe in zip(GATES, GATE_PROBES):
+        values = record[probe]
+        edges = command_edges(record, vddc, commands[gate])
+        m, b = delays(times, values, [e for e in edges if e[1] >= start_s], vdd, off_v)
+        if not m or not b:
+            raise BenchError(f"{gate}: {len(m)} makes and {len(b)} breaks measured, "
+                             "the requests never turned it both on and off")
+        makes += m
+        breaks += b
+        bad += len(mismatch_cycles(times, commands[gate], edges, gate_states(values, vdd, off_v),
+                                   start_s, make_s, break_s))
+        spans_of[gate] = spans(times, values, off_v)
+    touch = sum(touch_time([spans_of[g] for g in gates], start_s) for gates in BUSES.values())
+    first = int((start_s * 1e9 - 10.0) // TCK_NS) + 1
+    last = int((times[-1] * 1e9 - 10.0) // TCK_NS)
+    return {"gate_mismatches": bad, "cycles": max(last - first, 0), "touch_ns": touch * 1e9,
+            "make_ns": max(makes) * 1e9, "break_ns": max(breaks) * 1e9,
+            "makes": len(makes), "breaks": len(breaks)}
 
 
 def cosim(folder, header, netlist, vdd, vddc):
@@ -283,22 +493,11 @@ def cosim(folder, header, netlist, vdd, vddc):
     times = record["time"]
     if times[-1] < (stop_ns - 1.0) * 1e-9:
         raise BenchError(f"the run stopped at {times[-1] * 1e9:.0f} ns")
-    command = commanded(record, vddc)
     ready = [int(v > vddc / 2) for v in record["v(ready_s)"]]
-
-    # the controller ran: makes were commanded, ready rose after ok
-    makes = sum(1 for _, v in transitions(times, command) if v)
-    if makes < 5:
-        raise BenchError(f"{makes} makes of channel {CHANNEL} commanded, 10 expected")
     ok_at = (10.0 + OK_RISE * TCK_NS + 5.0) * 1e-9
-    if not any(v and t > ok_at for t, v in transitions(times, ready)):
+    if not any(ready[k] and not ready[k - 1] and times[k] > ok_at for k in range(1, len(ready))):
         raise BenchError("ready never rose after ok")
-
-    # one sample a cycle, 1 ns before each rising edge, once the supplies are up
-    first = int(1200.0 / TCK_NS)
-    samples = [(10.0 + k * TCK_NS - 1.0) * 1e-9 for k in range(first, CYCLES + 1)]
-    bad = record_mismatches(record, vdd, vddc, samples)
-    return bad, len(samples)
+    return judge(record, vdd, vddc)
 
 
 def main():
@@ -307,7 +506,7 @@ def main():
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     vddc = float(os.environ["SIGNOFF_VDDC"])
-    for path in (header, netlist, RTL, TB, RESET_TB, SUPPLIES):
+    for path in (header, netlist, RTL, TB, RESET_TB, SUPPLIES, MUX):
         if not path.is_file():
             raise BenchError(f"{path}: missing")
     folder.mkdir(parents=True, exist_ok=True)
@@ -315,11 +514,16 @@ def main():
     failures = figure(icarus(folder, TB, "beryl_ctrl_tb.vvp", "tb"), "failures")
     unknowns = figure(icarus(folder, RESET_TB, "beryl_ctrl_reset_tb.vvp", "reset_tb"),
                       "reset_unknowns")
-    bad, cycles = cosim(folder, header, netlist, vdd, vddc)
+    result = cosim(folder, header, netlist, vdd, vddc)
     print(f"failures = {failures}")
     print(f"reset_unknowns = {unknowns}")
-    print(f"gate_mismatches = {bad}")
-    print(f"cycles = {cycles}")
+    print(f"gate_mismatches = {result['gate_mismatches']}")
+    print(f"cycles = {result['cycles']}")
+    print(f"touch_ns = {result['touch_ns']:.4g}")
+    print(f"make_ns = {result['make_ns']:.4g}")
+    print(f"break_ns = {result['break_ns']:.4g}")
+    print(f"makes = {result['makes']}")
+    print(f"breaks = {result['breaks']}")
 
 
 if __name__ == "__main__":

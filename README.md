@@ -110,7 +110,8 @@ involve no drawn cell. "model" rows compare the behavioural model with a core ra
 | ready_err | at most 5.0 | 1.77 | 1.79 | 1.98 | mV | core, controller in the loop |
 | ready_count | exactly 13 | 13 | 13 | 13 |  | core, controller in the loop |
 | ready_margin | at least 0 | 0.155 | 0.155 | 0.155 | us | core, controller in the loop |
-| ctrl_gate | at most 0 | 0 (901 cycles) |  |  |  | RTL and control path schematic |
+| ctrl_gate | at most 0 | 0 (1910 cycles) | 0 | 0 |  | RTL, control path and mux schematic (*) |
+| ctrl_touch | at most 0 | 0 | 0 | 0 | ns | RTL, control path and mux schematic (*) |
 | inl_mismatch | at most 2.0 | worst 3.0e-03 of 30 samples |  |  | mV | extracted |
 | slew_up | at least 2.0 | 3.23 | 2.93 | 3.59 | V/us | extracted |
 | slew_down | at least 2.0 | 3.28 | 2.98 | 3.64 | V/us | extracted |
@@ -143,8 +144,17 @@ involve no drawn cell. "model" rows compare the behavioural model with a core ra
 | pdls_failsafe | at most 10 | 0.463 | 0.351 | 0.592 | us | schematic |
 
 The rows from model_err_agree on are the project's own: the model's, the controller's and the
-review's cases (doc/design_review.rst). ctrl_gate_cycles (at least 800) holds the number of
-cycles ctrl_gate compares, 901.
+review's cases (doc/design_review.rst). ctrl_gate_cycles (at least 1900) holds the number of
+cycles ctrl_gate and ctrl_touch compare, 1910.
+
+(*) Not from the CI run above: ctrl_gate, ctrl_touch and ctrl_gate_cycles come from `signoff
+sim signoff/beryl_tap.toml ctrl_sim --corner C` at tt, slow_cold and fast_hot, once the
+co-simulation compared all fifteen switch gates (the controller's RTL in Icarus, the
+shifters, decoder and switches as schematics). The worst delays from the controller's pins
+to a gate were make 55.5, 66.1 and 48.6 ns and break 4.40, 5.23 and 4.49 ns; the allowances
+are those plus 25 %: 83 ns and 7.0 ns. The planted decoder fault dec_on3_ignores_s2 (ch3
+on at code 7 too), run the same way on a patched copy, fails ctrl_gate at tt with 146
+gate-cycles out of step, and ctrl_touch with 2896 ns of ch3 and ch7 on together.
 
 - Not met: neg_input_current at fast_hot (349 nA against 10 nA): an off outer NMOS with its
   gate at vss conducts once its terminal is 0.3 V below vss; doc/failures.md has three
@@ -169,6 +179,11 @@ cycles ctrl_gate compares, 901.
   tt alone, short of the 5 min aim: most time points fall just after the 13 control changes,
   where the shifters, decoder and switch drivers switch. The whole of CI took 1098 s on the
   clean clone (`ci time` printed by .ci/run).
+- ctrl_sim co-simulates the controller with all fifteen switches over 1970 cycles. It took
+  294, 287 and 277 s of CPU at tt, slow_cold and fast_hot (`signoff sim ... ctrl_sim
+  --corner C -j 1`, outside CI, about 25,000 time points each), most of it in the 40 request
+  steps. CI runs it at the three corners, again at each for the fault dec_on3_ignores_s2, and
+  once at tt for ctrl_wake_not_cleared, whose row ctrl_bench is printed by the same bench.
 - Long ramp records (4096 points a channel at three corners, seeded noise) are the model's:
   doc/records.md, worst INL with noise 0.079 mV at fast_hot.
 

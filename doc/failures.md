@@ -152,6 +152,23 @@ code needs 10 um fingers or a different finger count.
   clean RTL showed 3018 unknowns; the reset test now tests the xor reduction `=== 1'bx`.
 - The first reset test ran 5 cycles before reset, and the flops had resolved by then, so an
   RTL with ready left out of reset passed. Reset is now asserted before the first clock edge.
+- ctrl_sim, every code and every gate (DR16): the first run of the code sweep stepped the
+  requests every 16 cycles from 10 cycles after ok, and power-down came 30 cycles after the
+  sweep, so the 96-cycle settle never ran out once the 256-cycle wake count had: ready never
+  rose and the bench stopped on its own check after 21 min of CPU. The sweep now runs inside
+  the wake count and code 3 is held from cycle 380 to 500: ready rises at cycle 482.
+- ctrl_sim was too slow for CI: at the macro's reltol = 1e-4 the first 300 cycles (7
+  requests) took 174 s of CPU at tt, and the 2000-cycle timeline went on with 150 seeded
+  random requests after the directed ones. A request that moves a gate costs about 500 time
+  points (the en and sel edges, the makes), an idle cycle 5. The random requests are gone (the
+  directed ones hold every code, test mode at every code, en, pd, ok, reset, and requests
+  inside the break and the settle), and the deck sets reltol = 1e-3 (the same 300 cycles:
+  92 s, makes and breaks within 0.03 ns of reltol = 1e-4) and KLU (67 s). A whole run takes
+  277 to 294 s of CPU a corner.
+- ctrl_sim with a largest step of 8 ns (output delay 9 ns, KLU) stopped with 'timestep too
+  small' at node vdda near cycle 1018 at tt; with 10 ns (output delay 12 ns) it stopped at
+  0.6 us in the supply ramp with KLU and at 5 us with the default solver; chgtol = 1e-13
+  (step 4 ns, KLU) stopped it too. The largest step stays at 4 ns.
 - ctrl_flow: check_antennas leaves its report empty when no net fails, so the first reader
   took a clean run for a missing report. The count now comes from the route log, and the
   report must be empty exactly when that count is 0.
