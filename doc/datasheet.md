@@ -37,9 +37,14 @@ The controller beryl_ctrl sits in the core domain and drives sel0..sel2, en, tm 
 | clk | in | tck, 50 MHz |
 | rst_n | in | reset, asserted asynchronously, released on a clock edge |
 | ok | in | from the macro, through two synchroniser stages |
-| req_sel[2:0], req_tm, req_en, req_pd | in | the requested setting, from core registers on clk |
+| req_sel[2:0], req_tm, req_en, req_pd | in | the requested setting; not synchronised, so each must come from a register on clk |
 | sel[2:0], en, tm, pd | out | to the macro's level shifters |
 | ready | out | the output is valid for the requested setting |
+
+Only ok passes through synchronisers. The controller compares req_* with its registered
+setting on every clk edge, so a request that changes between edges, or comes from another
+clock domain, can be taken in part (a channel that nobody asked for); drive req_* from
+flip-flops on clk, or synchronise them first.
 
 ## Operating conditions
 
@@ -56,6 +61,30 @@ The controller beryl_ctrl sits in the core domain and drives sel0..sel2, en, tm 
 
 The electrical rows hold for vdda from 3.0 to 3.6 V. Below 3.0 V ok may stay high only while
 the buffer is still biased at the selected input.
+
+## Absolute maximum ratings
+
+Every device of the macro is an sg13_hv MOS, an rppd resistor or a cap_cmim capacitor. The
+device limits below are the kit's, from "SG13G2 Process Specification", Rev. 1.2, IHP (in
+$PDK_ROOT/ihp-sg13g2/libs.doc): section 2.4 (HV-NMOS), 2.5 (HV-PMOS) and 2.12 (MIM
+capacitor). The macro itself was not stressed beyond its operating conditions.
+
+| device limit | value | source |
+|---|---|---|
+| gate-source voltage, HV-NMOS and HV-PMOS | 3.3 V (maximum, at 27 C) | §2.4, §2.5 |
+| drain-source breakdown, HV-NMOS / HV-PMOS | 5.3 V (minimum) | §2.4, §2.5 |
+| junction breakdown, n-well and p-well | 12 V | §2.4, §2.5 |
+| MIM capacitor breakdown | 15 V (minimum) | §2.12 |
+
+What this means at the pins:
+
+| pin | limit | reason |
+|---|---|---|
+| vdda | 3.6 V | the specification's highest supply; gates of the buffer and switch drivers see up to vdda, above the kit's 3.3 V figure, which the kit's models and the sign-off corners cover to 3.6 V and no further |
+| vddc | 3.6 V | the shifters' and the fail-safe shifter's inputs are sg13_hv gates between vddc and vss |
+| ain0..ain7, tp_hi, tp_lo | vss - 0.3 V to vdda | below vss an off channel's outer NMOS conducts (349 nA at -0.3 V, fast_hot, row neg_input_current, not met); an input at 0.9 V with vdda at 0 V or open is covered by the unpowered rows; an input above vdda was not simulated |
+| out | vss to vdda | the output stage's drains; out is driven by the buffer |
+| ibias | sink 10 uA, at most vdda | the bias's mirror input |
 
 ## Operation
 
@@ -130,6 +159,70 @@ fast_hot against the specification's 10 nA; the selected channel moves by less t
 meanwhile. An off outer NMOS with its gate at vss conducts once its terminal is 0.3 V below
 vss, and only a gate driver that follows min(vss, a) would remove it (doc/failures.md).
 
+## Characterisation
+
+These figures hold no sign-off row; they come from `make characterise` (review/characterise.py,
+the benches of review/characterise.toml through `signoff sim` at the three corners), which
+writes doc/characterisation.md with every figure and the commit it ran on (9ecb6d8,
+2026-12-26).
+Source as above: core is the whole macro with the extracted OTA and bias, extracted the drawn
+OTA and bias alone, schematic no drawn cell.
+
+| parameter | condition | tt | slow_cold | fast_hot | unit | source |
+|---|---|---|---|---|---|---|
+| vdda current, enabled | ch0 at 0.9 V | 146 | 144 | 146 | uA | core |
+| vdda current, power-down |  | 0.00711 | 0.00636 | 0.0294 | uA | core |
+| vddc current, enabled |  | 77.1 | 34.8 | 127 | nA | core |
+| vddc current, power-down |  | 0.0681 | 0.0612 | 0.224 | nA | core |
+| ibias pin voltage | 10 uA sunk, enabled | 1.64 | 1.78 | 1.41 | V | core |
+| ibias pin voltage | 10 uA sunk, power-down | 0.00474 | 0.0048 | 0.00548 | V | core |
+| output impedance | 10 Hz, worst of out at 0.15, 0.9, 1.6 V | 1.4 | 1.22 | 1.96 | ohm | extracted |
+| output impedance | 1 MHz, same | 106 | 104 | 135 | ohm | extracted |
+| off-channel input current, each of ch0..ch7 | another channel on, input at 0.15 or 1.6 V, worst channel | 0.00486 | 0.0048 | 0.113 | nA | core |
+| input current in power-down | 0.15 or 1.6 V, worst input | 0.00486 | 0.0048 | 0.113 | nA | core |
+| out current in power-down | out held at 0.15 or 1.6 V | 0.0614 | 0.0594 | 1.57 | nA | core |
+| pd falling to ok rising |  | 1.17 | 1.26 | 1.09 | us | core |
+| pd rising to ok falling |  | 12.2 | 14.4 | 12.7 | ns | core |
+| vdda at which ok rises / falls | ain0 at 1.6 V, vdda ramped over 100 us | 2.58 / 2.55 | 2.65 / 2.62 | 2.47 / 2.45 | V | core |
+| vdda at which ok rises / falls | ain0 at 0.15 V, same | 0.871 / 0.79 | 0.94 / 0.827 | 0.757 / 0.677 | V | core |
+| lowest input that out follows within 5 mV | ch0 ramped from 0 V to vdda in 200 us | 0.0312 | 0.0293 | 0.0359 | V | core |
+| highest input that out follows within 5 mV | same | 2.77 | 2.38 | 3.24 | V | core |
+| out with the input below / above that range | same | 0.00168 / 2.94 | 0.00167 / 2.54 | 0.00207 / 3.44 | V | core |
+| input at which ok falls | same | 2.34 | 1.97 | 2.75 | V | core |
+| dip of a 5 pF node behind 3 kohm at a make | 1 pF bus from park at 0 V to 1.6 V | 234 | 230 | 230 | mV | schematic |
+| make command to that node back within 1 mV / 0.1 mV | same | 156 / 199 | 167 / 210 | 149 / 192 | ns | schematic |
+
+Each channel's off current at 105 C (fast_hot) is the same to three digits: the eight switches
+are equal. The input currents below 10 pA at tt and slow_cold sit at the floor of the
+simulation, which puts 1 Tohm from every node to ground (1.6 pA at 1.6 V); they say only that
+the leakage is of that order or less.
+
+Out of range: below the lowest tracked input out flattens near 2 mV, since the output NMOS
+cannot pull further; above the highest, out stops at the ceiling given, set by the output
+PMOS and the input pair's headroom at that corner's vdda. ok falls as the input rises past the
+input given, before out stops following it at every corner, so a reading taken with ok high
+is within 5 mV on that ramp; with the input between the top of the INL range (1.6 V) and that point, the
+output follows but the 2 mV INL is not claimed.
+
+ok's vdda threshold depends on the selected input, since the replica that makes ok carries the
+input pair's headroom with a margin: with the input at 1.6 V ok falls at 2.45 to 2.62 V of
+vdda and rises about 30 mV higher, with the input at 0.15 V below 1 V. So ok falls in a vdda
+dip before out leaves its input (brown-out rows). As ok rises on a 100 us vdda ramp, out is
+within 0.25 mV of a 1.6 V input at every corner and within 3.9 mV of a 0.15 V input (fast_hot;
+0.18 mV at tt). The electrical rows hold from 3.0 V.
+
+### Make charge
+
+A make charges the vin bus (about 1 pF with the buffer's input) from park at 0 V to the
+channel's level, and the observed node delivers that charge: 1.62 pC at tt, at most 1.64 pC at
+slow_cold (row charge_make, schematic). A 5 pF node behind 3 kohm dips by the figure above
+and is back within 1 mV about 170 ns after the make command and within 0.1 mV about 210 ns
+after it (worst corner). The controller's settle timer (96 tck, 1.92 us from en rising)
+covers this wait for such a node. A node with a larger time constant needs a wait of about
+R C ln(dip / error) after the make before a reading, added by the integrator (hold the
+request longer before reading). A node that must not be disturbed by 1.6 pC should be
+buffered before the macro.
+
 ## Curves
 
 The curves come from `make plots` (doc/plots.py), which runs the model, settle and loop
@@ -160,6 +253,12 @@ and the leakage through it, from a DC run of the mux. The lag is first order wit
 constant fitted to a transistor ramp of the follower through the mux, and the noise density
 S(f) = Sw (1 + fc/f) + 4kT Ron is fitted to .noise of the follower. The simulator's devices
 are silent in transient, so the model's noise in a ramp is an estimate from .noise.
+
+Rs is the observed node's source resistance, 1 kohm in every model bench, the largest that the
+operating conditions allow; a node of lower resistance leaves less of the leakage term. The
+model covers the inputs between its lowest and highest operating point of the follower, 0.11
+to 1.64 V: a request outside that range stops with an error naming the range and the corner,
+since e(v) is not known there.
 
 The model's parameters come from block benches that the model's command bench (signoff bench
 model) runs at each corner on the same netlists as the sign-off. The same bench runs one
@@ -213,14 +312,35 @@ alone leaves residuals of 0.29, -0.39, -0.11 and 0.21 e. The pass limit on the f
 therefore 0.43 of the 2 mV row less the 0.3 mV that the divider's own mismatch can contribute.
 The taps are symmetric about 0.875 V, so a reversed tap decode fits with no residual and a
 gain of -1; the gain, offset and order rules reject it. A missing, repeated or unreadable
-value, or one outside 0 to 2.1 V, is an input error, not a failing part.
+value, or a tap reading outside 0 to 2.1 V, is an input error, not a failing part.
+
+Before any part is graded, the sensed tp_hi and tp_lo are checked against the levels the
+tester should force, 2.0 V and 0 V, each within 20 mV. A force line settles within a few mV of
+its level on either side: tp_lo sensed a few tens of uV below 0 V is a valid reading. A sensed
+level outside that window (tp_hi at 1.5 V, say) is a tester fault, reported as such with its
+own exit code and never as a failing part, because the taps follow the forced levels and the
+fit would judge the part on the tester's error.
 
 `python3 tester/procedure.py FILE` reads `name = value` lines (tap1 to tap4, tp_hi, tp_lo, in
 volts) and prints gain, offset_mv, inl_mv, each failed rule and `part: PASS` or `part: FAIL`.
-It exits 0 for a passing part, 1 for a failing part and 2 for bad input.
+It exits 0 for a passing part, 1 for a failing part, 2 for bad input and 3 for a tester fault
+(a forced level wrong).
 
-Fed once with the four tap readings of the whole-macro bench at tt (the CI run above, core,
-controller in the loop: 0.150907, 0.650218, 1.09961 and 1.59893 V with tp_hi 1.99863 V and
-tp_lo 1.3645 mV as sensed), the procedure gives gain 1.000005, offset -0.256 mV and a
-four-tap INL of 0.005 mV, and passes the part. The bench prints six significant digits, so
-the INL here is at the readings' resolution.
+### What the taps screen
+
+The taps reach the buffer through the tap switches, the tap bus and ch8 only. The procedure
+therefore screens the divider, the tap switches, ch8's switch, the buffer and the output: a
+fault there moves the gain, offset, INL or order of the tap readings. It does not screen
+ch0..ch7: a stuck-open switch of an observed channel, a leaking channel, a decoder output
+on0..on7 stuck low, or sel2 stuck (the taps use sel1..sel0 only) passes the procedure. A
+stuck-closed switch, or an on0..on7 stuck high, joins its observed node to the reading and
+shows as a tap error only in so far as that node's voltage differs from the tap's. A channel
+of ch0..ch7 is tested only by reading a known voltage on its observed node; a force-sense
+mode that drives each channel from the tester is later work.
+
+Fed with the four tap readings of the whole-macro bench at tt in the CI run of commit 621620f
+(core, controller in the loop; tests/cases/ci_621620f_top_tt_taps.txt: 0.150901, 0.650218,
+1.09961 and 1.59893 V with tp_hi 1.99863 V and tp_lo 1.36 mV as sensed), the procedure gives
+gain 1.000006, offset -0.2565 mV and a four-tap INL of 0.0024 mV, and passes the part
+(tests/test_procedure.py). The bench prints six significant digits, so the INL here is at the
+readings' resolution.
