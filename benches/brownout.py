@@ -16,7 +16,6 @@ end; the whole window, negative, if ready is low at the end), ok_fall_us and ok_
 import bisect
 import os
 import re
-import resource
 import sys
 from pathlib import Path
 
@@ -27,7 +26,6 @@ import guided_op  # noqa: E402
 import top_cosim  # noqa: E402
 
 DECK = BENCHES / "brownout.sp"
-VVP = "beryl_ctrl_cosim.vvp"
 RECORD = "brownout_record.txt"
 COLUMNS = ["v(ready_s)", "v(ok)", "v(out)", "v(ain0)", "v(vdda)"]
 TIMELINE = ("treset", "tdip", "tedge", "tlow", "vlow", "tstop")
@@ -175,29 +173,13 @@ def main():
     times_of = timeline(DECK.read_text())
     folder.mkdir(parents=True, exist_ok=True)
 
-    (folder / "beryl_ctrl_cosim.sv").write_text(ctrl_sim.WRAPPER)
-    top_cosim.run(["iverilog", "-g2012", "-s", "beryl_ctrl_cosim", "-o", VVP,
-                   "beryl_ctrl_cosim.sv", str(ctrl_sim.RTL)], folder, "cosim.compile.log")
     clock, requests = sources(times_of["treset"], times_of["tstop"])
-    (folder / "brownout_clock.txt").write_text("\n".join(clock) + "\n")
-    (folder / "brownout_requests.txt").write_text("\n".join(requests) + "\n")
-
-    lines = guided_op.expand(DECK)
-    circuit, control = guided_op.split_control(lines[1:])
-    deck = folder / "brownout_cosim.sp"
-    deck.write_text("\n".join([lines[0], f".include {header}", f".include {netlist}"]
-                              + circuit + control + [".end"]) + "\n")
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log = top_cosim.run(["ngspice", "-b", deck.name], folder, "brownout_cosim.log",
-                        (ctrl_sim.COSIM_TROUBLE, top_cosim.STOPPED))
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    if ctrl_sim.STARTED not in log:
-        raise BenchError("the d_cosim instance never started icarus, see brownout_cosim.log")
+    log, cpu = top_cosim.cosim(DECK, "brownout", folder, header, netlist, clock, requests)
 
     record = ctrl_sim.read_record(folder / RECORD, COLUMNS)
     values = brownout_figures(record, times_of, vddc)
     values["time_points"] = top_cosim.time_points(log)
-    values["cpu_s"] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    values["cpu_s"] = cpu
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
 

@@ -127,6 +127,31 @@ def run(cmd, folder, log, checks=()):
     return text
 
 
+def cosim(bench, name, folder, header, netlist, clock, requests):
+    """Runs a deck with the controller in d_cosim: compiles the controller's wrapper, writes
+    the clock and request sources (NAME_clock.txt, NAME_requests.txt, which the deck reads),
+    inlines the deck's includes after the sign-off's header and netlist, and runs ngspice.
+    Returns ngspice's log and the CPU seconds the run took."""
+    (folder / "beryl_ctrl_cosim.sv").write_text(ctrl_sim.WRAPPER)
+    run(["iverilog", "-g2012", "-s", "beryl_ctrl_cosim", "-o", VVP, "beryl_ctrl_cosim.sv",
+         str(ctrl_sim.RTL)], folder, "cosim.compile.log")
+    (folder / f"{name}_clock.txt").write_text("\n".join(clock) + "\n")
+    (folder / f"{name}_requests.txt").write_text("\n".join(requests) + "\n")
+
+    lines = guided_op.expand(bench)
+    circuit, control = guided_op.split_control(lines[1:])
+    deck = folder / f"{name}_cosim.sp"
+    deck.write_text("\n".join([lines[0], f".include {header}", f".include {netlist}"]
+                              + circuit + control + [".end"]) + "\n")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log = run(["ngspice", "-b", deck.name], folder, f"{name}_cosim.log",
+              (ctrl_sim.COSIM_TROUBLE, STOPPED))
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    if ctrl_sim.STARTED not in log:
+        raise BenchError(f"the d_cosim instance never started icarus, see {name}_cosim.log")
+    return log, (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = Path(os.environ["SIGNOFF_HEADER"])
@@ -139,31 +164,14 @@ def main():
         raise BenchError(f"{DECK.name} is not what gen_ramps.py types out: run it")
     folder.mkdir(parents=True, exist_ok=True)
 
-    (folder / "beryl_ctrl_cosim.sv").write_text(ctrl_sim.WRAPPER)
-    run(["iverilog", "-g2012", "-s", "beryl_ctrl_cosim", "-o", VVP, "beryl_ctrl_cosim.sv",
-         str(ctrl_sim.RTL)], folder, "cosim.compile.log")
     segments = gen_ramps.top_segments()
     clock, requests = gen_ramps.top_sources(segments)
-    (folder / "top_clock.txt").write_text("\n".join(clock) + "\n")
-    (folder / "top_requests.txt").write_text("\n".join(requests) + "\n")
-
-    lines = guided_op.expand(DECK)
-    circuit, control = guided_op.split_control(lines[1:])
-    deck = folder / "top_cosim.sp"
-    deck.write_text("\n".join([lines[0], f".include {header}", f".include {netlist}"]
-                              + circuit + control + [".end"]) + "\n")
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log = run(["ngspice", "-b", deck.name], folder, "top_cosim.log",
-              (ctrl_sim.COSIM_TROUBLE, STOPPED))
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    if ctrl_sim.STARTED not in log:
-        raise BenchError("the d_cosim instance never started icarus, see top_cosim.log")
+    log, cpu = cosim(DECK, "top", folder, header, netlist, clock, requests)
 
     values = deck_figures(log)
     points = time_points(log)
     record = read_record(folder / gen_ramps.READY_RECORD)
     ready = ready_figures(record, segments, gen_ramps.top_stop(segments), vddc)
-    cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
     for name in DECK_FIGURES:
         print(f"{name} = {values[name]:.6g}")
     print(f"ready_err_mv = {ready['ready_err_mv']:.6g}")
