@@ -14,45 +14,16 @@ fast_hot, 60 ns at slow_cold.
 ## beryl_sw: current drawn from an input below vss
 With a at -0.3 V through 1 kohm the outer NMOS (gate at vss) conducts in weak inversion and
 draws 350 nA from vss through the shunt into the input at fast_hot (4.5 nA at tt). The bus
-sees 0.09 nA, so the selected channel is undisturbed. Four attempts are recorded:
-1. Outer NMOS length 0.6 to 2 um (sw_neg block bench, fast_hot): 349 to 338 nA.
-2. Width and length survey of the outer NMOS alone (hand run, ff, 105 C, terminal at -0.3 V,
-   gate at 0 V): 10/0.6 um 352 nA, 10/3 um 291 nA, 2/0.6 um 94 nA, 1/2 um 34 nA. The last is
-   far above the 3 kohm on-resistance budget and still over 10 nA.
-3. The same device with its gate at -0.3 V: 1.8 nA. The current is channel current at
-   Vgs = +0.3 V, so only a gate pulled to min(vss, a) removes it. That needs a driver whose
-   pull-down follows a negative input without slowing the break, which is not built.
-4. That driver, with the kit's isolbox. The outer NMOS gate became a node of its own (gno):
-   a PMOS from gn passes the make, a PMOS to vss pulls gno to |Vtp| at a break, and an
-   isolated NMOS (body in a p-well over the n-buried layer) pulls it on to lo = min(vss, a).
-   Two isolated NMOS select lo: one from vss with its gate at a, one from a with its gate at
-   vss. Each isolated NMOS is an sg13_hv_nmos with its body at the p-well, beside the kit's
-   isolbox junction model (l = 9 um, w = 7 um) with its ring and buried layer on vdda. Variants,
-   sw_neg block bench at fast_hot (a at -0.3 V through 1 kohm, off), then sw and qinj; HEAD
-   reads 349 nA, t_off 1.17 ns, q_break 0.018 pC:
-   | variant | current | t_off | q_break |
-   |---|---|---|---|
-   | 1: break PMOS 8/0.5 gated by en, isolated pull-down 0.3/4 | 2.04 nA | 1.36 ns | 0.022 pC |
-   | 2: as 1, pull-down 2/0.6 | 2.04 nA | 1.47 ns | 0.019 pC |
-   | 3: no break PMOS, pull-down 4/0.6 | 2.03 nA | 1.47 ns | 0.020 pC |
-   | 4: as 1, break PMOS 4/0.5 | 2.04 nA | 1.37 ns | 0.025 pC |
-   | 5: as 1, break PMOS gated by onq | 2.04 nA | 1.28 ns | 0.021 pC |
-   | 6, 7: as 5, pull-down 1/0.6 and 2/0.6 | 2.04 nA | 1.37 ns | 0.021 pC |
-   | 8: as 5, PMOS from gn 8/0.5 | 2.06 nA | 1.28 ns | 0.023 pC |
-   | 9: as 8 without the break PMOS | 2.04 nA | 1.38 ns | 0.027 pC |
-   sw_ron (0.80 kohm) and charge_make (1.60 pC) are unchanged in every variant. The pin
-   current lasts longer because the PMOS pull-downs weaken near 1.4 V, where gno still holds
-   the outer NMOS on into the middle node; in variant 5 the inner tg opens 40 ps earlier than
-   in HEAD. A stronger isolated pull-down on enb loads that node and is slower. With variant
-   5 the whole macro's neg_input reads 2.12 nA at fast_hot and 1.75 nA at tt (HEAD 349 and
-   4.55 nA); the block reads 2.56 nA at slow_cold (HEAD 0.23 nA), t_off 1.27 and 1.39 ns at tt and
-   slow_cold (HEAD 1.17 and 1.29 ns).
-   It fails on LVS. A test cell of one isolated NMOS in the kit's isolbox PCell, drawn with
-   KLayout and run through signoff's LVS, is refused: Magic cannot extract the isolbox, and
-   signoff's LVS through the kit's KLayout deck rejects the schematic ("xib uses isolbox, which
-   is neither a defined subcircuit nor a device of the kit"). The switch could then never be
-   drawn and checked, so beryl_sw keeps its HEAD circuit.
-Open: the row neg_input_current stays pending at fast_hot with its best figure.
+sees 0.09 nA, so the selected channel is undisturbed. Four attempts are recorded, one file
+each, in doc/attempts/neg_input_current_1.md to _4.md:
+1. A longer outer NMOS (0.6 to 2 um): 349 to 338 nA.
+2. Width and length survey: 1/2 um still draws 34 nA and misses the on-resistance budget.
+3. The gate at -0.3 V: 1.8 nA, so only a gate pulled to min(vss, a) removes the current.
+4. That driver on isolated NMOS in the kit's isolbox: 2.12 nA at fast_hot, but the break 0.1
+   ns slower, and signoff's LVS refuses the isolbox ("neither a defined subcircuit nor a
+   device of the kit"), so the switch could never be drawn and checked.
+Open: the row neg_input_current stays pending at fast_hot with its figure as built, 349 nA,
+marked out_of_reach with those four records.
 
 ## brownout: ready stays high while out leaves ain0 in a vdda dip
 The brownout bench reads ch0 at 1.6 V while vdda falls from its corner value to 2.0 V in
