@@ -164,7 +164,7 @@ figures for them; taps is now read with the controller in the loop.
        ok low once it falls short; ok needs both the bench current and the replica. A copy
        of the NMOS mirror was not used: while the output slews down, the whole tail current
        leaves the mirror's side, so ok would drop at every falling step.
-     - Row ok_means_path: |out - ain0| at the instant ok rises on a 100 us vdda ramp,
+     - Row ok_means_path: ``|out - ain0|`` at the instant ok rises on a 100 us vdda ramp,
        0.31 mV at fast_hot in the CI run; with the present replica 0.27 mV at fast_hot, and ok
        rises at vdda 2.58 V at tt (`signoff sim` powerseq, 2026-12-26).
    * - R9
@@ -231,3 +231,164 @@ figures for them; taps is now read with the controller in the loop.
        shifters, decoder and switch drivers switch; the ramps take 3,156. slow_cold and
        fast_hot took 397 and 367 s; inside the CI run of a7c0041, which shares the machine,
        505, 501 and 472 s at tt, slow_cold and fast_hot. The bench keeps its 20 min limit.
+
+Third round
+-----------
+
+A third round read the built macro: its layout and extraction, the controller against an
+independent checker with the co-simulation, and the datasheet, model and procedure as a new
+user would; it also read the plan's drawing of the rest of the macro (DR24, DR25, DR29) and
+its gain-of-two range (DR26). Figures are from the CI run of commit d336160 (README, 'Results') unless
+the entry names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR14
+     - The output PMOS shared the input pair's n-well and the output NMOS had tie rows on two
+       sides only, so the output stage's junction and substrate currents at an edge into the
+       pad returned through the pair's well and substrate. The extraction holds no resistance,
+       so no bench can show it.
+     - serious
+     - layout/beryl_core.py: the output PMOS in an n-well of its own with its own n-tap ring,
+       the output NMOS inside a closed substrate-tie ring. The README says that the extraction
+       is capacitance only and where the rppd body capacitance goes (the kit's model, at the
+       resistor's ends).
+     - signoff/beryl_core.toml: DRC, LVS, pex and pm on the redrawn core, SIGNOFF PASS;
+       ``make rules`` (LU.b, wide-metal spacing): no violation. Rerun at tt on the new
+       extraction: pm 81.9 / 67.4 deg (10 / 30 pF), settle 0.412 us, inl 0.0029 mV, as before.
+   * - DR15
+     - ok ran 0.4 um beside the bias's high-impedance sense node for 33 um: 3.75 fF of its
+       ~20 fF, positive feedback on the comparator that makes ok.
+     - serious
+     - A vss line between sense and ok, nokb and nfail on Metal3 in the routing channel and on
+       Metal2 above and below the sense devices' row; the sense line stops at its own lines, so
+       none of them crosses it. With the fast path sense of DR17, nokb also has 38 fF of MIM to
+       vddc, so ok stays low while vddc comes up before vdda.
+     - Extraction of the redrawn bias (signoff/beryl_core.toml, SIGNOFF PASS): sense to ok
+       0.0054 fF (was 3.75 fF), to nokb 0.0089 fF (was 1.64 fF), to nfail 0.093 fF. Row
+       ok_rises_once (powerseq, ok rises exactly once on a 100 us vdda ramp): 1 at every
+       corner; row ok_vddc_ramp (ok's peak while vddc comes up with vdda off): 0.173, 0.202 and 0.125 V at tt, slow_cold
+       and fast_hot (at most 0.36 V).
+   * - DR16
+     - ctrl_sim compared only channel 3's switch gate, with requests in {0, 2, 3, 4, 5}; a
+       decoder whose on3 ignores s2 (code 7 turns channel 3 on too) passed with no mismatch.
+     - serious
+     - benches/ctrl_sim.py compares all fifteen switch gates (on0..on8, tap1..tap4, park, the
+       tap park) with the command of the controller's pins at every time point, over every sel
+       code, tm with each tap, en and pd changes, a request inside a break and inside the
+       settle, and a reset while on; it fails if any code is never held long enough for a
+       make. Allowances: make 83 ns and break 7.0 ns, the worst delays measured at the three
+       corners (make 66.1 ns on ch3 at slow_cold, break 5.2 ns on the tap park) plus 25 %. It
+       runs at every corner.
+     - Rows ctrl_gate (0 gate-cycles out of step), ctrl_touch (0 ns with two gates of one bus
+       on) and ctrl_gate_cycles (at least 1900): 0, 0 ns and 1910 cycles at
+       tt, slow_cold and fast_hot. Fault dec_on3_ignores_s2
+       (tests/faults/) must fail ctrl_gate: caught, 146 to 148 gate-cycles out of
+       step.
+   * - DR17
+     - ready's fall on ok was checked in the RTL bench only, never against the OTA's real ok:
+       top's clock runs in bursts and vdda never dips.
+     - serious
+     - benches/brownout.sp with benches/brownout.py, controller in d_cosim: vdda dips from its
+       corner value to 2.0 V for 20 us (1 us edges) in the middle of a reading on ain0 at
+       1.6 V. Its first run showed ok falling only at 2.0 V, after out had left ain0 (29.4 mV
+       at tt). The fix: a 2 uA replica that starves before the pair (ok falls at vdda 2.41,
+       2.50 and 2.28 V at tt, slow_cold and fast_hot with 1.6 V in), mirrored onto a small
+       node against 70 % of its current, with a follower from vddc that lifts nokb in a few
+       ns (doc/failures.md).
+     - Rows brownout_ready_fall (at most 3 tck), brownout_ready_err (at most 5 mV),
+       brownout_ready_count (= 2) and brownout_ready_back (ready rises again) at every corner:
+       2.29, 2.55 and 2.37 tck; 1.90, 1.74 and 2.23 mV; 2; ready back 4.85,
+       5.07 and 4.71 us after vdda (tt, slow_cold, fast_hot).
+   * - DR18
+     - The four taps pass through ch8 and the buffer only, so a ch0..ch7 switch stuck open or
+       a decode line stuck is not seen, yet the datasheet called the taps a test of the path.
+     - serious
+     - The datasheet's 'What the taps screen' says what the procedure screens (divider, tap
+       switches, ch8, buffer, output) and what it does not (ch0..ch7 switches and decode
+       lines); a force-sense mode is later work.
+     - doc/datasheet.md, 'Tester procedure'. No row: a statement of coverage.
+   * - DR19
+     - Make charge was missing from the datasheet; 1.62 pC dips a 5 pF node behind 3 kohm by
+       234 mV for about 160 ns.
+     - serious
+     - The datasheet gives the make charge, the dip of that node and the wait before a
+       reading, with the rule for another node.
+     - Row charge_make (1.62, 1.64 and 1.60 pC at tt, slow_cold and fast_hot); char_make in ``make characterise``
+       (doc/characterisation.md, commit 9ecb6d8): the node dips 234 mV at tt and is back within
+       1 mV 167 ns and within 0.1 mV 210 ns after the make command at worst (slow_cold).
+   * - DR20
+     - Set-up depended on what happened to be installed: no pytest or scipy without a venv,
+       klayout unchecked, pip versions floating.
+     - serious
+     - requirements.txt pins every package with ==; the Makefile builds build/venv from it and
+       every target that runs python uses it; .ci/run checks every program it calls and
+       installs what Debian packages; the README has a Set-up section.
+     - The CI run of d336160 on a clean clone with an empty HOME: green, 1562 s; ``make top``
+       timed the same way on 3ddd36c: 442 s (README, 'Set-up').
+   * - DR21
+     - Both agreement rows averaged the rising and falling halves, so a lag of the wrong size
+       cancelled (0.099 mV point by point for ch5 at twice the rate).
+     - moderate
+     - A project row per half for the point-by-point agreement of the model with the
+       transistor ramp, at most 0.3 mV; the model's range (0.11 to 1.64 V) and Rs (1 kohm)
+       documented, and a request outside the range fails with an error naming it.
+     - Rows model_rise_agree and model_fall_agree (rising 0.047, 0.071 and 0.099 mV, falling
+       0.039, 0.069 and 0.077 mV at tt, slow_cold and fast_hot); tests/test_model.py for the
+       range error.
+   * - DR22
+     - tp_lo sensed at -20 uV was rejected as bad input; tp_hi sensed at 1.5 V (a tester
+       fault) was graded as a failing part.
+     - serious
+     - tester/procedure.py checks the sensed tp_hi and tp_lo against 2.0 V and 0 V within
+       20 mV before grading; a wrong level is a tester fault with exit code 3.
+     - tests/test_procedure.py with tests/cases/taps_tp_lo_below_0v.txt (passes) and
+       taps_tp_hi_wrong.txt (exit 3, not graded).
+   * - DR23
+     - Output impedance, out's leakage in power-down, ibias compliance, vddc current, idd_on at
+       every corner, per-channel leakage at 105 C, absolute maximum ratings, behaviour out of
+       range, pd to ok timing and ok's vdda threshold were not given.
+     - moderate
+     - Each is measured once by a bench of review/characterise.toml, or cited from the kit's
+       process specification, and given in the datasheet with its run.
+     - ``make characterise`` (doc/characterisation.md, commit 9ecb6d8); doc/datasheet.md,
+       'Absolute maximum ratings' and 'Characterisation'.
+   * - DR24
+     - Command benches would stay on the schematic once a cell is drawn, since ngspice keeps
+       the first definition of a subcircuit.
+     - serious
+     - Later work: the drawn mux, its cell lists and guided_op's refusal belong to the drawing
+       of the analog path.
+     - Not covered yet.
+   * - DR25
+     - The mux's new ports and a flat extraction's names would break five benches.
+     - serious
+     - Later work, with the drawn mux.
+     - Not covered yet.
+   * - DR26
+     - The order of work could drop the gain-of-two range for the thermal diode.
+     - serious
+     - Later work: the gain-of-two range is the next range built.
+     - Not covered yet.
+   * - DR27
+     - Nothing checks the Verilog model's behaviour.
+     - serious
+     - Later work, with the Verilog model.
+     - Not covered yet.
+   * - DR28
+     - tp_hi and tp_lo through the pad cell's padres would fail every good part.
+     - serious
+     - Later work, with the pad ring: tp_hi and tp_lo go to the pad pin.
+     - Not covered yet.
+   * - DR29
+     - Crosstalk in test mode, with a tap's 18 kohm source, is never tried.
+     - minor
+     - Later work: a test-mode xtalk case with tm = 1 on tap 3, with the drawn mux.
+     - Not covered yet.

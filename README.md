@@ -68,8 +68,7 @@ are not drawn and stay schematics with estimated wire loads and coupling.
 
 Areas are those signoff prints, and the extracted wiring is the sum of the capacitors in each
 cell's extraction (the wiring only, not the 5 x 5 um capacitor on nokb), both from `signoff run
-signoff/beryl_core.toml` on the core with the fast path sense (build/signoff/beryl_core,
-2026-12-26, SIGNOFF PASS).
+signoff/beryl_core.toml` in the CI run of commit d336160 (SIGNOFF PASS; see Results).
 
 In the bias, the replica's current enters a diode (sense) beside the inverter that drives ok,
 the follower's gate node nfail and its output nokb. A vss line runs between sense and the
@@ -81,8 +80,9 @@ sense couples to ok by 0.0054 fF, to nokb by 0.0089 fF and to nfail by 0.093 fF,
 extract`); sense carries 15 fF of wiring in the two cells. nokb has a 5 x 5 um MIM capacitor
 (38 fF) to vddc beside the vddc well, with its Metal5 plate on vddc facing the circuit below,
 so that ok stays low while vddc comes up before vdda. Row ok_rises_once (powerseq) holds ok
-to exactly one rise on a 100 us vdda ramp (met at tt, slow_cold and fast_hot in `signoff sim
-signoff/beryl_tap.toml powerseq` runs on this core, 2026-12-26).
+to exactly one rise on a 100 us vdda ramp, and row ok_vddc_ramp holds ok's peak while vddc
+comes up with vdda off to 0.3 vddc (0.202 V at worst, slow_cold; about 1.1 V without the
+capacitor), both met at every corner in the CI run of d336160.
 
 The extraction is capacitance only (parasitics = "c"). No wire, well or substrate resistance
 is extracted, so no bench can show coupling through the wells or the substrate. The separate
@@ -103,10 +103,11 @@ same GDS: no violation in either cell.
 ## Results
 
 The limits are the specification's (signoff/beryl_tap.limits.toml). All figures below come
-from one run, `make check` through `.ci/run` on a clean clone of commit a7c0041
-(2026-12-25): `signoff run signoff/beryl_core.toml`, verdict SIGNOFF PASS, and `signoff run
-signoff/beryl_tap.toml`, verdict SIGNOFF OPEN (52 of 53 rows met, the one miss on
-signoff/pending). Each corner is the bench's worst over its channels or cases.
+from one run, `make check` through `.ci/run` on a clean clone of commit d336160
+(2026-12-26, empty HOME): `signoff run signoff/beryl_core.toml`, verdict SIGNOFF PASS, and
+`signoff run signoff/beryl_tap.toml`, verdict SIGNOFF OPEN (61 of 62 spec items met, the one
+miss neg_input_current, out of reach and on signoff/pending). Each corner is the bench's worst
+over its channels or cases.
 
 The source column says what was simulated. "extracted" is the drawn OTA and bias alone from
 their extracted netlists (loop, slew, offset and inl_dc benches). "core" is the whole macro
@@ -117,50 +118,38 @@ involve no drawn cell. "model" rows compare the behavioural model with a core ra
 
 | row | limit | tt | slow_cold | fast_hot | unit | source |
 |---|---|---|---|---|---|---|
-| inl | at most 2.0 | 2.8e-03 | 3.2e-03 | 5.0e-03 | mV | core |
-| offset | at most 2.5 | 0.572 (sigma, 30 samples) |  |  | mV | extracted |
-| settle | at most 1.5 | 0.412 | 0.465 | 0.386 | us | core |
+| inl | at most 2.0 | 2.8e-03 | 3.3e-03 | 5.0e-03 | mV | core |
+| offset | at most 2.5 | 0.642 (sigma, 30 samples) |  |  | mV | extracted |
+| settle | at most 1.5 | 0.412 | 0.465 | 0.387 | us | core |
 | pm (10 pF / 30 pF) | at least 55 | 81.9 / 67.4 | 86.3 / 72.5 | 76.0 / 60.6 | deg | extracted |
 | noise | at most 100 | 16.3 |  |  | uVrms | core |
-| idd_on | at most 260 | 142.5 |  |  | uA | core |
+| idd_on | at most 260 | 145.5 |  |  | uA | core |
 | idd_pd | at most 1.0 |  |  | 0.029 | uA | core |
-| model_agree | at most 0.3 | 8.9e-04 | 2.1e-03 | 1.3e-05 | mV | model |
+| model_agree | at most 0.3 | 8.7e-04 | 2.2e-03 | 6.8e-05 | mV | model |
 | function_tt | at most 5.0 | 1.71 |  |  | mV | core, controller in the loop |
 | function | at most 5.0 | 1.71 | 1.79 | 1.88 | mV | core, controller in the loop |
-| wakeup | at most 10 | 1.29 | 1.40 | 1.14 | us | core |
+| wakeup | at most 10 | 1.29 | 1.40 | 1.15 | us | core |
 | ctrl_bench | at most 0 | 0 |  |  |  | RTL |
 | ctrl_reset | at most 0 | 0 |  |  |  | RTL |
 | ctrl_route | at most 0 | 0 |  |  |  | flow |
 | ctrl_setup | at least 0 | 14.17 (slow and fast) |  |  | ns | flow |
 | ctrl_hold | at least 0 | 0.114 (slow and fast) |  |  | ns | flow |
-| inl_slow_stretch | at most 0.5 |  | 3.2e-03 |  | mV | core |
+| inl_slow_stretch | at most 0.5 |  | 3.3e-03 |  | mV | core |
 | xtalk_stretch | at most -80 | -91.0 | -90.9 | -90.9 | dB | core, estimated coupling |
-| model_err_agree | at most 0.03 | 6.3e-03 | 5.8e-03 | 0.0119 | mV | model |
-| model_inl | at most 2.0 | 1.9e-03 | 1.0e-03 | 4.8e-03 | mV | model |
-| ready_err | at most 5.0 | 1.77 | 1.79 | 1.98 | mV | core, controller in the loop |
-| ready_count | exactly 13 | 13 | 13 | 13 |  | core, controller in the loop |
-| ready_margin | at least 0 | 0.155 | 0.155 | 0.155 | us | core, controller in the loop |
-| ctrl_gate | at most 0 | 0 (1910 cycles) | 0 | 0 |  | RTL, control path and mux schematic (*) |
-| ctrl_touch | at most 0 | 0 | 0 | 0 | ns | RTL, control path and mux schematic (*) |
-| inl_mismatch | at most 2.0 | worst 3.0e-03 of 30 samples |  |  | mV | extracted |
-| slew_up | at least 2.0 | 3.23 | 2.93 | 3.59 | V/us | extracted |
-| slew_down | at least 2.0 | 3.28 | 2.98 | 3.64 | V/us | extracted |
-| gain_low | at least 60 | 79.2 | 80.7 | 74.8 | dB | extracted |
-| taps | at most 5.0 | 0.26 | 0.22 | 0.34 | mV | core, controller in the loop |
-| ok_means_path | at most 5.0 | 0.21 | 0.17 | 0.31 | mV | core |
 | div_match | at most 0.5 | worst 0.30 of 30 samples |  |  | mV | schematic |
-| vddc_loss_idd | at most 1.0 | 7.1e-03 | 6.4e-03 | 0.029 | uA | core |
-| vdda_first_idd | at most 1.0 | 7.1e-03 | 6.3e-03 | 0.029 | uA | core |
+| vddc_loss_idd | at most 1.0 | 7.2e-03 | 6.4e-03 | 0.029 | uA | core |
+| vdda_first_idd | at most 1.0 | 7.1e-03 | 6.4e-03 | 0.030 | uA | core |
 | vddc_loss_off | at most 10 | 0.464 | 0.351 | 0.593 | us | core |
 | unpowered_move | at most 1.0 | 2.0e-03 | 2.0e-03 | 0.0275 | mV | core |
 | unpowered_move_open | at most 1.0 | 2.0e-03 | 2.0e-03 | 0.0275 | mV | core |
 | unpowered_current | at most 10 | 9.5e-05 | 7.8e-06 | 0.080 | nA | core |
-| neg_input_error | at most 0.1 | 3.2e-05 | 1.4e-04 | 1.2e-04 | mV | core |
-| neg_input_current | at most 10 | 4.55 | 0.305 | 349 | nA | core |
-| ok_before_vdda | at most 0.2 | 1.0e-06 | 2.1e-05 | 5.8e-07 | V | core |
-| ok_without_bias | at most 0.2 | -8.7e-09 | 7.3e-08 | 1.9e-07 | V | core |
+| neg_input_error | at most 0.1 | 2.8e-04 | 6.1e-05 | 1.7e-04 | mV | core |
+| neg_input_current | at most 10 | 4.55 | 0.305 | 349 | nA | core (out of reach) |
+| ok_before_vdda | at most 0.2 | 5.4e-06 | 2.4e-05 | 3.7e-06 | V | core |
+| ok_without_bias | at most 0.2 | -2.2e-09 | -1.1e-09 | 2.1e-07 | V | core |
 | late_vdda_function | at most 5.0 | 0.251 | 0.210 | 0.338 | mV | core |
-| sw_ron | at most 3.0 | 0.891 | 1.53 | 0.800 | kohm | schematic |
+| ok_means_path | at most 5.0 | 0.189 | 0.156 | 0.266 | mV | core |
+| sw_ron | at most 3.0 | 0.891 | 1.54 | 0.800 | kohm | schematic |
 | sw_off | at most 20 | 1.17 | 1.29 | 1.17 | ns | schematic |
 | sw_bbm | at least 10 | 49.3 | 58.9 | 42.3 | ns | schematic |
 | shunt_before_make | at least 5 | 49.7 | 59.4 | 42.7 | ns | schematic |
@@ -172,27 +161,45 @@ involve no drawn cell. "model" rows compare the behavioural model with a core ra
 | ls_fall | at most 50 | 3.66 | 4.89 | 3.58 | ns | schematic |
 | dec_truth | at most 0 | 0 | 0 | 0 |  | schematic |
 | pdls_failsafe | at most 10 | 0.463 | 0.351 | 0.592 | us | schematic |
+| inl_mismatch | at most 2.0 | worst 3.4e-03 of 30 samples |  |  | mV | extracted |
+| slew_up | at least 2.0 | 3.23 | 2.93 | 3.59 | V/us | extracted |
+| slew_down | at least 2.0 | 3.28 | 2.98 | 3.64 | V/us | extracted |
+| gain_low | at least 60 | 79.2 | 80.7 | 74.8 | dB | extracted |
+| taps | at most 5.0 | 0.26 | 0.22 | 0.35 | mV | core, controller in the loop |
+| ready_err | at most 5.0 | 1.77 | 1.79 | 1.98 | mV | core, controller in the loop |
+| ready_count | exactly 13 | 13 | 13 | 13 |  | core, controller in the loop |
+| ready_margin | at least 0 | 0.155 | 0.155 | 0.155 | us | core, controller in the loop |
+| ok_vddc_ramp | at most 0.36 | 0.173 | 0.202 | 0.125 | V | core |
+| ok_rises_once | exactly 1 | 1 | 1 | 1 |  | core |
+| brownout_ready_fall | at most 3 | 2.29 | 2.55 | 2.37 | tck | core, controller in the loop |
+| brownout_ready_err | at most 5.0 | 1.90 | 1.74 | 2.23 | mV | core, controller in the loop |
+| brownout_ready_count | exactly 2 | 2 | 2 | 2 |  | core, controller in the loop |
+| brownout_ready_back | at least 0 | 4.85 | 5.07 | 4.71 | us | core, controller in the loop |
+| model_err_agree | at most 0.03 | 6.3e-03 | 5.9e-03 | 0.0119 | mV | model |
+| model_rise_agree | at most 0.3 | 0.047 | 0.071 | 0.099 | mV | model |
+| model_fall_agree | at most 0.3 | 0.039 | 0.069 | 0.077 | mV | model |
+| model_inl | at most 2.0 | 1.9e-03 | 1.0e-03 | 4.8e-03 | mV | model |
+| ctrl_gate | at most 0 | 0 | 0 | 0 |  | RTL, control path and mux schematic |
+| ctrl_touch | at most 0 | 0 | 0 | 0 | ns | RTL, control path and mux schematic |
+| ctrl_gate_cycles | at least 1900 | 1910 | 1910 | 1910 |  | RTL, control path and mux schematic |
 
-The rows from model_err_agree on are the project's own: the model's, the controller's and the
-review's cases (doc/design_review.rst). ctrl_gate_cycles (at least 1900) holds the number of
-cycles ctrl_gate and ctrl_touch compare, 1910.
-
-(*) Not from the CI run above: ctrl_gate, ctrl_touch and ctrl_gate_cycles come from `signoff
-sim signoff/beryl_tap.toml ctrl_sim --corner C` at tt, slow_cold and fast_hot, once the
-co-simulation compared all fifteen switch gates (the controller's RTL in Icarus, the
-shifters, decoder and switches as schematics). The worst delays from the controller's pins
-to a gate were make 55.5, 66.1 and 48.6 ns and break 4.40, 5.23 and 4.49 ns; the allowances
-are those plus 25 %: 83 ns and 7.0 ns. The planted decoder fault dec_on3_ignores_s2 (ch3
-on at code 7 too), run the same way on a patched copy, fails ctrl_gate at tt with 146
-gate-cycles out of step, and ctrl_touch with 2896 ns of ch3 and ch7 on together.
+The rows from ok_vddc_ramp on are the project's own: the supply sense's, the brown-out's,
+the model's and the controller's cases (doc/design_review.rst).
 
 - Not met: neg_input_current at fast_hot (349 nA against 10 nA): an off outer NMOS with its
-  gate at vss conducts once its terminal is 0.3 V below vss; doc/failures.md has four
-  attempts. It is on signoff/pending with its best figure.
+  gate at vss conducts once its terminal is 0.3 V below vss. Its row carries out_of_reach
+  with the four attempts' records (doc/attempts/), and it stays on signoff/pending.
 - Planted faults, each caught in the same run: shunt_pullup_strong by shunt_after_break,
-  output_nmos_hundredth (the output NMOS at a hundredth of its width) by model_inl (17.7 mV at
-  fast_hot), ctrl_wake_not_cleared (the wake timer not cleared by pd) by ctrl_bench, and in
-  signoff/beryl_core.toml pair_well_on_tail by LVS.
+  output_nmos_hundredth (the output NMOS at a hundredth of its width) by model_inl (17.8 mV at
+  fast_hot), ctrl_wake_not_cleared (the wake timer not cleared by pd) by ctrl_bench,
+  dec_on3_ignores_s2 (ch3 on at code 7 too) by ctrl_gate (146 to 148 gate-cycles out of step),
+  and in signoff/beryl_core.toml pair_well_on_tail by LVS.
+- ctrl_sim compares all fifteen switch gates with the command of the controller's pins. Its
+  worst delays from the pins to a gate were make 55.5, 66.1 and 48.6 ns and break 4.40, 5.23
+  and 4.49 ns at tt, slow_cold and fast_hot; the allowances are the worst of those plus 25 %:
+  83 ns and 7.0 ns.
+- In the brown-out bench ok falls at vdda 2.41, 2.50 and 2.28 V on the way down to 2.0 V, and
+  ready falls 2.3 to 2.5 tck later.
 - The output NMOS keeps 8 mV of saturation margin at 0.15 V and fast_hot, short of the 30 mV
   aimed for; the kit's Vdsat floors near 0.13 V at 105 C (doc/failures.md). The loop gain there
   is held by the row gain_low.
@@ -200,20 +207,20 @@ gate-cycles out of step, and ctrl_touch with 2896 ns of ch3 and ch7 on together.
   between neighbours); the bench drives the selected channel's neighbour.
 - Printed by benches that no row judges: top prints each channel's lag term (1.68 mV at tt,
   1.84 mV at fast_hot, over the 1.5 mV that the plan gave it), the smallest
-  break-before-make gap (51 ns at tt) and the tap bus's largest level while tm = 0 (0.30 mV
+  break-before-make gap (51 ns at tt) and the tap bus's largest level while tm = 0 (0.31 mV
   at tt).
 - The crossing corners (doc/crossings.md, `make crossings`, 74 runs) meet every row they run;
   they were run before the controller and the model were added, which they do not cover.
-- top runs the controller in d_cosim with its clock in bursts. It took 505, 501 and 472 s of
-  CPU at tt, slow_cold and fast_hot inside CI (21,922 time points at tt), and 445 to 467 s at
-  tt alone, short of the 5 min aim: most time points fall just after the 13 control changes,
-  where the shifters, decoder and switch drivers switch. The whole of CI took 1098 s on the
-  clean clone (`ci time` printed by .ci/run).
-- ctrl_sim co-simulates the controller with all fifteen switches over 1970 cycles. It took
-  294, 287 and 277 s of CPU at tt, slow_cold and fast_hot (`signoff sim ... ctrl_sim
-  --corner C -j 1`, outside CI, about 25,000 time points each), most of it in the 40 request
-  steps. CI runs it at the three corners, again at each for the fault dec_on3_ignores_s2, and
-  once at tt for ctrl_wake_not_cleared, whose row ctrl_bench is printed by the same bench.
+- top runs the controller in d_cosim with its clock in bursts. It took 406, 408 and 392 s of
+  CPU at tt, slow_cold and fast_hot in this run (21,912 time points at tt), short of the 5 min
+  aim: most time points fall just after the 13 control changes, where the shifters, decoder
+  and switch drivers switch. brownout took 55, 56 and 53 s.
+- ctrl_sim co-simulates the controller with all fifteen switches over 1970 cycles: 294, 287
+  and 277 s of CPU at tt, slow_cold and fast_hot (`signoff sim ... ctrl_sim --corner C -j 1`,
+  outside CI, about 25,000 time points each), most of it in the 40 request steps. CI runs it
+  at the three corners, again at each for the fault dec_on3_ignores_s2, and once at tt for
+  ctrl_wake_not_cleared, whose row ctrl_bench is printed by the same bench.
+- The whole of CI took 1562 s on the clean clone (`ci time` printed by .ci/run).
 - Long ramp records (4096 points a channel at three corners, seeded noise) are the model's:
   doc/records.md, worst INL with noise 0.079 mV at fast_hot.
 
@@ -242,7 +249,7 @@ in $PDK_ROOT/ihp-sg13g2:
 | command | what it installs and runs | time in a clean clone, empty HOME |
 |---|---|---|
 | `make top` | build/venv from requirements.txt (every package pinned with ==: numpy, scipy, matplotlib, pytest, klayout and what they need), the divider and ramp netlists, the drawn core's GDS, then the whole path at tt with the controller in the loop | 442 s (the venv alone 19 s), on commit 3ddd36c |
-| `make check` | the same venv, netlists and GDS, then the tests, the rule script, the controller's Icarus benches and both sign-offs | CI_TIME |
+| `make check` | the same venv, netlists and GDS, then the tests, the rule script, the controller's Icarus benches and both sign-offs | 1562 s through .ci/run, on commit d336160 |
 
 Programs the project calls and does not install through pip: signoff, ngspice, iverilog and
 vvp, yosys, openroad (the controller's flow, through signoff), klayout, make, patch, git and

@@ -113,12 +113,15 @@ resets to pd = 1, en = 0. In power-down the bench current is shunted to vss insi
 every gate is pulled to the rail that turns its device off, and out is high impedance. With
 vdda off, no observed node is loaded, clamped or tied to another, because the outer switch
 devices' well and gate follow the higher of vdda and their input. vdda and vddc may come up in
-either order; ok rises only once vdda is high enough for the selected input.
+either order; ok rises only once vdda is high enough for the selected input, and stays below
+0.21 V while vddc comes up with vdda off. In a vdda dip ok falls before out leaves its input
+(at 2.28 to 2.50 V of vdda with a 1.6 V input) and ready falls within 3 tck of it; ready rises
+again once vdda is back and the wake timer has run out.
 
 ## Electrical characteristics
 
-All figures come from the CI run of commit a7c0041 (`make check` on a clean clone,
-2026-12-25, `signoff run signoff/beryl_tap.toml`). Typical is tt (3.3 V, 27 C); min and max
+All figures come from the CI run of commit d336160 (`make check` on a clean clone,
+2026-12-26, `signoff run signoff/beryl_tap.toml`). Typical is tt (3.3 V, 27 C); min and max
 are over tt, slow_cold (ss, 3.0 V, 0 C) and fast_hot (ff, 3.6 V, 105 C). The source says what
 was simulated: extracted (the drawn OTA and bias alone, from their extracted netlists), core
 (the whole macro with the extracted OTA and bias, the mux, shifters, decoder and divider as
@@ -127,22 +130,22 @@ schematics with estimated wire loads), schematic (no drawn cell), or model.
 | parameter | condition | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
 | INL | 0.15-1.6 V, 10 pF, worst of 9 channels | 0.0028 | 0.0028 | 0.0050 | mV | core |
-| INL under mismatch | OTA follower, dc sweep, worst of 30 samples | | 0.0030 | | mV | extracted |
-| input offset | sigma of 30 mismatch samples, 0.9 V | | 0.57 | | mV | extracted |
+| INL under mismatch | OTA follower, dc sweep, worst of 30 samples | | 0.0034 | | mV | extracted |
+| input offset | sigma of 30 mismatch samples, 0.9 V | | 0.64 | | mV | extracted |
 | gain error | ch0 | 0.0004 | 0.0006 | 0.0007 | % | model |
 | systematic offset | ch0 | -0.345 | -0.261 | -0.221 | mV | model |
 | whole-path error | 0.15-1.6 V ramp in 34 us, every channel, controller in the loop | 1.71 | 1.71 | 1.88 | mV | core |
 | error while ready is high | every channel and tap reading | 1.77 | 1.77 | 1.98 | mV | core |
-| tap reading error | four taps against their ratios | 0.22 | 0.26 | 0.34 | mV | core |
-| settling, 1 V step to 1 mV | 1 kohm source, 10 pF, worst of six steps | 0.386 | 0.412 | 0.465 | us | core |
+| tap reading error | four taps against their ratios | 0.22 | 0.26 | 0.35 | mV | core |
+| settling, 1 V step to 1 mV | 1 kohm source, 10 pF, worst of six steps | 0.387 | 0.412 | 0.465 | us | core |
 | slew rate, rising / falling | follower, 10 pF | 2.93 / 2.98 | 3.23 / 3.28 | 3.59 / 3.64 | V/us | extracted |
 | phase margin | 10 pF | 76.0 | 81.9 | 86.3 | deg | extracted |
 | phase margin | 30 pF | 60.6 | 67.4 | 72.5 | deg | extracted |
 | loop gain at 0.15 V | 10 Hz, 30 pF | 74.8 | 79.2 | 80.7 | dB | extracted |
 | input-referred noise | 10 Hz-1 MHz, ch0 at 0.9 V | | 16.3 | | uVrms | core |
-| supply current, enabled | 3.3 V, 27 C | | 142.5 | | uA | core |
+| supply current, enabled | 3.3 V, 27 C | | 145.5 | | uA | core |
 | supply current, power-down | 3.6 V, 105 C | | | 0.029 | uA | core |
-| wake-up | pd released to out within 1 mV | 1.14 | 1.29 | 1.40 | us | core |
+| wake-up | pd released to out within 1 mV | 1.15 | 1.29 | 1.40 | us | core |
 | crosstalk from an off channel | 1 MHz, estimated wire coupling | -91.0 | -91.0 | -90.9 | dB | core |
 | switch on-resistance | worst of 0.15, 0.9, 1.6 V | 0.80 | 0.89 | 1.53 | kohm | schematic |
 | switch break-before-make gap | turn-on less turn-off delay | 42.3 | 49.3 | 58.9 | ns | schematic |
@@ -150,14 +153,19 @@ schematics with estimated wire loads), schematic (no drawn cell), or model.
 | level shifter delay, rising / falling | vddc to vdda | 0.90 / 3.58 | 1.07 / 3.66 | 1.57 / 4.89 | ns | schematic |
 | shift of an unpowered observed node | vdda at 0 V, 0.9 V behind 100 kohm | 0.0020 | 0.0020 | 0.0275 | mV | core |
 | current into a -0.3 V input on an off channel | | 0.30 | 4.55 | 349 | nA | core |
-| output error at ok rising | vdda ramped in 100 us, 1.6 V input | 0.17 | 0.21 | 0.31 | mV | core |
+| output error at ok rising | vdda ramped in 100 us, 1.6 V input | 0.16 | 0.19 | 0.27 | mV | core |
+| ok while vddc comes up | vdda off, pd high, vddc ramped in 1 us | 0.12 | 0.17 | 0.20 | V | core |
+| ready falling after ok falls | vdda dips to 2.0 V in a reading, 1 us edges | 2.29 | 2.29 | 2.55 | tck | core |
+| error while ready is high in that dip | ain0 at 1.6 V | 1.74 | 1.90 | 2.23 | mV | core |
 | pd after vddc is lost | fail-safe shifter, to 90 % of vdda | 0.35 | 0.46 | 0.59 | us | schematic |
 | controller setup / hold slack | stock OpenROAD flow, slow and fast corners, 5 % derate, 20 ns | | 14.17 / 0.114 | | ns | flow |
 
 Not met: the current into an input driven to -0.3 V on an off channel reaches 349 nA at
 fast_hot against the specification's 10 nA; the selected channel moves by less than 0.15 uV
 meanwhile. An off outer NMOS with its gate at vss conducts once its terminal is 0.3 V below
-vss, and only a gate driver that follows min(vss, a) would remove it (doc/failures.md).
+vss, and only a gate driver that follows min(vss, a) would remove it; the one such driver
+tried needs the kit's isolated p-well, which the sign-off's LVS cannot check. After four
+attempts (doc/attempts/) the row stands as out of reach.
 
 ## Characterisation
 
@@ -215,7 +223,7 @@ within 0.25 mV of a 1.6 V input at every corner and within 3.9 mV of a 0.15 V in
 
 A make charges the vin bus (about 1 pF with the buffer's input) from park at 0 V to the
 channel's level, and the observed node delivers that charge: 1.62 pC at tt, at most 1.64 pC at
-slow_cold (row charge_make, schematic). A 5 pF node behind 3 kohm dips by the figure above
+slow_cold (row charge_make, schematic, CI run of d336160). A 5 pF node behind 3 kohm dips by the figure above
 and is back within 1 mV about 170 ns after the make command and within 0.1 mV about 210 ns
 after it (worst corner). The controller's settle timer (96 tck, 1.92 us from en rising)
 covers this wait for such a node. A node with a larger time constant needs a wait of about
@@ -225,8 +233,9 @@ buffered before the macro.
 
 ## Curves
 
-The curves come from `make plots` (doc/plots.py), which runs the model, settle and loop
-benches with `signoff sim` on the extracted OTA and bias, the rest of the macro as schematics.
+The curves come from `make plots` (doc/plots.py) on commit d336160, which runs the model,
+settle and loop benches with `signoff sim` on the extracted OTA and bias, the rest of the macro
+as schematics.
 
 ![INL of ch0 against input at three corners](plot_inl.png)
 
@@ -268,23 +277,28 @@ model with it; no parameter is fitted to that ramp.
 | model figure | slow_cold | tt | fast_hot | unit |
 |---|---|---|---|---|
 | model's INL, ch0 triangle (model.inl_mv) | 0.0010 | 0.0019 | 0.0048 | mV |
-| transistors' INL, same ramp | 0.0032 | 0.0028 | 0.0048 | mV |
-| abs(INL_model - INL_transistor) (model.inl_agree_mv) | 0.0021 | 0.0009 | 0.00001 | mV |
-| largest abs(e_model - e_transistor) (model.err_agree_mv) | 0.0058 | 0.0063 | 0.0119 | mV |
+| transistors' INL, same ramp | 0.0033 | 0.0028 | 0.0047 | mV |
+| abs(INL_model - INL_transistor) (model.inl_agree_mv) | 0.0022 | 0.0009 | 0.00007 | mV |
+| largest abs(out_model - out_transistor), rising half (model.agree_rise_mv) | 0.071 | 0.047 | 0.099 | mV |
+| largest abs(out_model - out_transistor), falling half (model.agree_fall_mv) | 0.069 | 0.039 | 0.077 | mV |
+| largest abs(e_model - e_transistor) (model.err_agree_mv) | 0.0059 | 0.0063 | 0.0119 | mV |
 | gain error | 0.0007 | 0.0006 | 0.0004 | % |
 | offset | -0.221 | -0.261 | -0.345 | mV |
-| lag time constant | 35.5 | 33.8 | 35.5 | ns |
-| ramp lag at 76.5 mV/us, model / transistors | 2.716 / 2.722 | 2.584 / 2.588 | 2.713 / 2.718 | mV |
+| lag time constant | 35.5 | 33.7 | 35.4 | ns |
+| ramp lag at 76.5 mV/us, model / transistors | 2.713 / 2.719 | 2.581 / 2.585 | 2.708 / 2.715 | mV |
 | path resistance less the source, worst of the range | 1.56 | 0.90 | 0.80 | kohm |
 | leakage through the path, worst of the range | 0.004 | 0.010 | 0.89 | nA |
 | flicker corner | 20.4 | 18.7 | 15.6 | kHz |
 | noise 10 Hz to 1 MHz, model estimate | 15.0 | 15.8 | 19.0 | uVrms |
 
-These are the model bench's figures from `make plots` (`signoff sim signoff/beryl_tap.toml
-model`, the OTA and bias extracted, the mux schematic). The model's 23 levels follow the
-transistors' static error within 12 uV at every corner, against a systematic offset of
-0.22 to 0.34 mV that a model without e(v) would miss. The model's noise lies below the
-whole-macro .noise figure (16.3 uVrms at tt) because it holds the OTA and one switch only.
+These are the model bench's figures in the CI run of commit d336160 (`signoff run
+signoff/beryl_tap.toml`, the OTA and bias extracted, the mux schematic). The rising and
+falling halves of the ramp are compared point by point each on its own (rows
+model_rise_agree and model_fall_agree, at most 0.3 mV), so a lag of the wrong size cannot
+cancel between them. The model's 23 levels follow the transistors' static error within 12 uV
+at every corner, against a systematic offset of 0.22 to 0.34 mV that a model without e(v)
+would miss. The model's noise lies below the whole-macro .noise figure (16.3 uVrms at tt)
+because it holds the OTA and one switch only.
 
 Long ramp records (4096 points a channel at 2 MS/s, seeded noise) are the model's:
 `make records` writes doc/records.md.

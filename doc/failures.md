@@ -195,6 +195,9 @@ fast_hot and never reaches half of vddc. It delays ok's rise after the vdda step
 80 ns (powerseq t_ok_us 1.00 against 0.92 us at tt). These figures come from a copy of
 powerseq's first case run to 3 us in ngspice on the cells that `signoff sim` extracted, not
 from a row: ok_before_vdda starts at 2 us and ok_rises counts only after pd's first fall.
+powerseq now measures ok's peak over the first 2 us, where vddc comes up, and row
+ok_vddc_ramp holds it below 0.36 V (0.3 vddc): 0.173, 0.202 and 0.125 V in the CI run of
+d336160.
 
 ## model: bench decks and fits
 - model_follower.sp: after the operating points ran, `setplot noise1` found no plot, since the
