@@ -81,18 +81,6 @@ def sources(reset, stop):
     return clock, [f"{0:.9e} 0s {request}", f"{reset:.9e} 1s {request}"]
 
 
-def crossings(times, trace, threshold):
-    """(time, +1 rising or -1 falling, index of the first sample past it) where the trace
-    crosses the threshold, the time interpolated."""
-    out = []
-    for k in range(1, len(times)):
-        a, b = trace[k - 1], trace[k]
-        if (a <= threshold < b) or (b <= threshold < a):
-            t = times[k - 1] + (threshold - a) / (b - a) * (times[k] - times[k - 1])
-            out.append((t, 1 if b > a else -1, k))
-    return out
-
-
 def interpolate(times, trace, t):
     k = bisect.bisect_left(times, t)
     if k == 0:
@@ -106,7 +94,7 @@ def interpolate(times, trace, t):
 def ready_spans(times, ready, threshold, shift):
     """(from, to) spans in which ready is high, its edges moved earlier by shift."""
     spans, start = [], 0.0 if ready[0] > threshold else None
-    for t, sense, _ in crossings(times, ready, threshold):
+    for t, sense, _ in ctrl_sim.crossings(times, ready, threshold):
         if sense > 0:
             start = t - shift
         elif start is not None:
@@ -127,12 +115,13 @@ def brownout_figures(record, times_of, vddc, delay=DELAY + EDGE / 2):
     dip = times_of["tdip"]
     back = dip + 2 * times_of["tedge"] + times_of["tlow"]
 
-    ok_falls = [(t, k) for t, s, k in crossings(times, record["v(ok)"], half)
+    ok_falls = [(t, k) for t, s, k in ctrl_sim.crossings(times, record["v(ok)"], half)
                 if s < 0 and t >= dip]
     if not ok_falls:
         raise BenchError("ok never fell in the dip")
     ok_fall, seen = ok_falls[0][0], times[ok_falls[0][1]]
-    ready_edges = [(t - delay, s) for t, s, _ in crossings(times, record["v(ready_s)"], half)]
+    ready_edges = [(t - delay, s)
+                   for t, s, _ in ctrl_sim.crossings(times, record["v(ready_s)"], half)]
     ready_falls = [t for t, s in ready_edges if s < 0 and t >= dip]
     if not ready_falls:
         raise BenchError("ready never fell in the dip")

@@ -3,6 +3,7 @@ import bisect
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -29,6 +30,9 @@ STARTED = "beryl_ctrl_cosim started"
 COSIM_TROUBLE = re.compile(r"time reversal|behind vtime|impossible delay|event is in the past"
                            r"|mismatched XSPICE|Cannot open|failed to load|shim failed"
                            r"|queue overflow|^\s*error\b", re.I | re.M)
+# what ngspice says when a transient gives up
+STOPPED = re.compile(r"timestep too small|simulation\(s\) aborted", re.I)
+VVP = "beryl_ctrl_cosim.vvp"
 
 # the 15 switches of beryl_mux by the decoder output that drives each; tpark is driven by tmb
 SWITCHES = ([(f"on{k}", f"xsw{k}") for k in range(9)]
@@ -122,8 +126,6 @@ class BenchError(Exception):
     pass
 
 
-
-
 def figure(text, name):
     """The one integer printed as `name = N`."""
     found = re.findall(rf"^{name} = (\S+)\s*$", text, re.M)
@@ -134,12 +136,39 @@ def figure(text, name):
     return int(found[0])
 
 
-def run(cmd, folder, log):
+def run(cmd, folder, log, checks=()):
+    """Output of a command, logged; each check (a pattern) that matches fails it first."""
     result = subprocess.run(cmd, cwd=folder, capture_output=True, text=True)
-    (folder / log).write_text(result.stdout + result.stderr)
+    text = result.stdout + result.stderr
+    (folder / log).write_text(text)
+    for check in checks:
+        found = check.search(text)
+        if found:
+            start = text.rfind("\n", 0, found.start()) + 1
+            end = text.find("\n", found.end())
+            line = text[start:end if end >= 0 else len(text)].strip()
+            raise BenchError(f"{cmd[0]}: '{line}', see {log}")
     if result.returncode != 0:
         raise BenchError(f"{' '.join(map(str, cmd))} exited {result.returncode}, see {log}")
-    return result.stdout + result.stderr
+    return text
+
+
+def run_cosim(folder, name, deck_text, sources):
+    """Runs the deck NAME.sp with the controller in d_cosim: compiles the controller's
+    wrapper to VVP, writes the digital sources ({file name: lines}) that the deck reads, and
+    runs ngspice. Returns ngspice's log and the CPU seconds the run took."""
+    (folder / "beryl_ctrl_cosim.sv").write_text(WRAPPER)
+    run(["iverilog", "-g2012", "-s", "beryl_ctrl_cosim", "-o", VVP, "beryl_ctrl_cosim.sv",
+         str(RTL)], folder, "cosim.compile.log")
+    for file_name, lines in sources.items():
+        (folder / file_name).write_text("\n".join(lines) + "\n")
+    (folder / f"{name}.sp").write_text(deck_text)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log = run(["ngspice", "-b", f"{name}.sp"], folder, f"{name}.log", (COSIM_TROUBLE, STOPPED))
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    if STARTED not in log:
+        raise BenchError(f"the d_cosim instance never started icarus, see {name}.log")
+    return log, (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
 
 
 def icarus(folder, tb, name, log):
@@ -325,6 +354,17 @@ def cross(times, values, k, level):
     return times[k - 1] + f * (times[k] - times[k - 1])
 
 
+def crossings(times, trace, level):
+    """(time, +1 rising or -1 falling, index of the first point past it) where the trace
+    crosses level, the time interpolated."""
+    out = []
+    for k in range(1, len(times)):
+        a, b = trace[k - 1], trace[k]
+        if (a <= level < b) or (b <= level < a):
+            out.append((cross(times, trace, k, level), 1 if b > a else -1, k))
+    return out
+
+
 def command_edges(record, vddc, command):
     """(index, time, new value) at each change of a command: the time is that of the last
     pin to cross vddc/2 between the two points."""
@@ -394,12 +434,11 @@ def spans(times, values, level):
     """(from, to) of each span above level, interpolated; a span open at either end of the
     record runs to that end."""
     out, begin = [], times[0] if values[0] > level else None
-    for k in range(1, len(times)):
-        above, was = values[k] > level, values[k - 1] > level
-        if above and not was:
-            begin = cross(times, values, k, level)
-        elif was and not above:
-            out.append((begin, cross(times, values, k, level)))
+    for t, sense, _ in crossings(times, values, level):
+        if sense > 0:
+            begin = t
+        elif begin is not None:
+            out.append((begin, t))
             begin = None
     if begin is not None:
         out.append((begin, times[-1]))
@@ -473,21 +512,10 @@ def judge(record, vdd, vddc, start_s=START_NS * 1e-9, make_s=MAKE_NS * 1e-9,
 
 
 def cosim(folder, header, netlist, vdd, vddc):
-    (folder / "beryl_ctrl_cosim.sv").write_text(WRAPPER)
-    run(["iverilog", "-g2012", "-s", "beryl_ctrl_cosim", "-o", "beryl_ctrl_cosim.vvp",
-         "beryl_ctrl_cosim.sv", str(RTL)], folder, "cosim.compile.log")
     requests, clock = source_lines(REQUESTS, CYCLES)
-    (folder / "requests.txt").write_text("\n".join(requests) + "\n")
-    (folder / "clock.txt").write_text("\n".join(clock) + "\n")
     stop_ns = 10.0 + CYCLES * TCK_NS
-    (folder / "ctrl_cosim.sp").write_text(
-        deck(header, netlist, folder / "beryl_ctrl_cosim.vvp", vddc, stop_ns))
-    log = run(["ngspice", "-b", "ctrl_cosim.sp"], folder, "ctrl_cosim.log")
-    trouble = COSIM_TROUBLE.search(log)
-    if trouble:
-        raise BenchError(f"ngspice: '{trouble.group(0)}', see ctrl_cosim.log")
-    if STARTED not in log:
-        raise BenchError("the d_cosim instance never started icarus, see ctrl_cosim.log")
+    run_cosim(folder, "ctrl_cosim", deck(header, netlist, folder / VVP, vddc, stop_ns),
+              {"requests.txt": requests, "clock.txt": clock})
 
     record = read_record(folder / "gate.txt")
     times = record["time"]

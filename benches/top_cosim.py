@@ -13,8 +13,6 @@ run's own cost.
 import bisect
 import os
 import re
-import resource
-import subprocess
 import sys
 from pathlib import Path
 
@@ -25,8 +23,6 @@ import gen_ramps  # noqa: E402
 import guided_op  # noqa: E402
 
 DECK = BENCHES / "top.sp"
-VVP = "beryl_ctrl_cosim.vvp"
-STOPPED = re.compile(r"timestep too small|simulation\(s\) aborted", re.I)
 CHANNEL_FIGURES = [f"err_ch{k}_mv" for k in range(9)]
 TAP_FIGURES = [f"tap{j + 1}_{name}" for j in range(len(gen_ramps.TAP_UNITS))
                for name in ("v", "hi_v", "lo_v", "err_mv")]
@@ -68,12 +64,7 @@ def read_record(path, columns=gen_ramps.READY_COLUMNS):
 
 def rises(times, trace, threshold):
     """Times at which the trace crosses the threshold upwards, interpolated."""
-    out = []
-    for k in range(1, len(times)):
-        a, b = trace[k - 1], trace[k]
-        if a <= threshold < b:
-            out.append(times[k - 1] + (threshold - a) / (b - a) * (times[k] - times[k - 1]))
-    return out
+    return [t for t, sense, _ in ctrl_sim.crossings(times, trace, threshold) if sense > 0]
 
 
 def windows(segments, stop_us):
@@ -110,46 +101,16 @@ def ready_figures(record, segments, stop_us, vddc):
             "ready_margin_us": margin * 1e6}
 
 
-def run(cmd, folder, log, checks=()):
-    """Output of a command, logged; each check (a pattern) that matches fails it first."""
-    result = subprocess.run(cmd, cwd=folder, capture_output=True, text=True)
-    text = result.stdout + result.stderr
-    (folder / log).write_text(text)
-    for check in checks:
-        found = check.search(text)
-        if found:
-            start = text.rfind("\n", 0, found.start()) + 1
-            end = text.find("\n", found.end())
-            line = text[start:end if end >= 0 else len(text)].strip()
-            raise BenchError(f"{cmd[0]}: '{line}', see {log}")
-    if result.returncode != 0:
-        raise BenchError(f"{' '.join(map(str, cmd))} exited {result.returncode}, see {log}")
-    return text
-
-
 def cosim(bench, name, folder, header, netlist, clock, requests):
-    """Runs a deck with the controller in d_cosim: compiles the controller's wrapper, writes
-    the clock and request sources (NAME_clock.txt, NAME_requests.txt, which the deck reads),
-    inlines the deck's includes after the sign-off's header and netlist, and runs ngspice.
-    Returns ngspice's log and the CPU seconds the run took."""
-    (folder / "beryl_ctrl_cosim.sv").write_text(ctrl_sim.WRAPPER)
-    run(["iverilog", "-g2012", "-s", "beryl_ctrl_cosim", "-o", VVP, "beryl_ctrl_cosim.sv",
-         str(ctrl_sim.RTL)], folder, "cosim.compile.log")
-    (folder / f"{name}_clock.txt").write_text("\n".join(clock) + "\n")
-    (folder / f"{name}_requests.txt").write_text("\n".join(requests) + "\n")
-
+    """Runs a deck file with the controller in d_cosim: its includes inlined after the
+    sign-off's header and netlist, the clock and request sources in NAME_clock.txt and
+    NAME_requests.txt, which the deck reads. Returns ngspice's log and the CPU seconds."""
     lines = guided_op.expand(bench)
     circuit, control = guided_op.split_control(lines[1:])
-    deck = folder / f"{name}_cosim.sp"
-    deck.write_text("\n".join([lines[0], f".include {header}", f".include {netlist}"]
-                              + circuit + control + [".end"]) + "\n")
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log = run(["ngspice", "-b", deck.name], folder, f"{name}_cosim.log",
-              (ctrl_sim.COSIM_TROUBLE, STOPPED))
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    if ctrl_sim.STARTED not in log:
-        raise BenchError(f"the d_cosim instance never started icarus, see {name}_cosim.log")
-    return log, (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    deck = "\n".join([lines[0], f".include {header}", f".include {netlist}"]
+                     + circuit + control + [".end"]) + "\n"
+    return ctrl_sim.run_cosim(folder, f"{name}_cosim", deck,
+                              {f"{name}_clock.txt": clock, f"{name}_requests.txt": requests})
 
 
 def main():

@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -295,6 +296,22 @@ def test_missing_or_garbled_record_fails(tmp_path):
         path.write_text("\n".join(note + [body]) if name != "note inside" else body)
         with pytest.raises(ctrl_sim.BenchError):
             ctrl_sim.read_record(path)
+
+
+def test_a_trouble_line_fails_the_run_whatever_its_exit(tmp_path):
+    checks = (ctrl_sim.COSIM_TROUBLE, ctrl_sim.STOPPED)
+    lines = ["Instance: actrl   Message: XSPICE time is behind vtime:",
+             "Error: time reversal (1.3e-06->1.2e-06) in Icarus Shim VPI!",
+             "doAnalyses: TRAN:  Timestep too small; time = 1.44e-06, timestep = 1.25e-19",
+             "Error: measure  dly7  trig(TRIG) : out of interval"]
+    for line in lines:
+        with pytest.raises(ctrl_sim.BenchError, match=re.escape(line)):
+            ctrl_sim.run(["sh", "-c", f"echo fine; echo '{line}'; exit 0"], tmp_path, "l.log",
+                         checks)
+    assert ctrl_sim.run(["sh", "-c", "echo err_mv = 1.7"], tmp_path, "l.log", checks) \
+        == "err_mv = 1.7\n"
+    with pytest.raises(ctrl_sim.BenchError, match="exited 3"):
+        ctrl_sim.run(["sh", "-c", "exit 3"], tmp_path, "l.log", checks)
 
 
 if __name__ == "__main__":

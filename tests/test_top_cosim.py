@@ -237,19 +237,3 @@ def test_output_edges_that_lie_within_a_step_are_split_by_a_time_point():
     bridges = [t + gen_ramps.COSIM_DELAY / 1000 for t in gen_ramps.output_edges(segments)]
     for t in marks + bridges:
         assert min(abs(t - c) for c in clock) >= 0.001
-
-
-def test_a_trouble_line_fails_the_run_whatever_its_exit(tmp_path):
-    checks = (top_cosim.ctrl_sim.COSIM_TROUBLE, top_cosim.STOPPED)
-    lines = ["Instance: actrl   Message: XSPICE time is behind vtime:",
-             "Error: time reversal (1.3e-06->1.2e-06) in Icarus Shim VPI!",
-             "doAnalyses: TRAN:  Timestep too small; time = 1.44e-06, timestep = 1.25e-19",
-             "Error: measure  dly7  trig(TRIG) : out of interval"]
-    for line in lines:
-        with pytest.raises(top_cosim.BenchError, match=re.escape(line)):
-            top_cosim.run(["sh", "-c", f"echo fine; echo '{line}'; exit 0"], tmp_path, "l.log",
-                          checks)
-    assert top_cosim.run(["sh", "-c", "echo err_mv = 1.7"], tmp_path, "l.log", checks) \
-        == "err_mv = 1.7\n"
-    with pytest.raises(top_cosim.BenchError, match="exited 3"):
-        top_cosim.run(["sh", "-c", "exit 3"], tmp_path, "l.log", checks)
