@@ -282,3 +282,10 @@ code needs 10 um fingers or a different finger count.
   search now inlines each bench's includes (guided_op's expand) before it writes the copy, and
   tests/test_size_ota.py checks that the written decks include only the point's own ota.sp and
   bias.sp.
+
+## neg_input_current: the attempts' records written inline
+The first out_of_reach on the row listed the four attempts as sentences in
+signoff/beryl_tap.toml. signoff reads each entry as the path of a record and failed the row
+("there is no file 1: outer NMOS length ..."), so the first CI run with it was not clean. Each
+attempt now has a record file of its own, doc/attempts/neg_input_current_1.md to _4.md, which
+the row names; doc/failures.md keeps the short account.
