@@ -11,9 +11,11 @@ import os
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 POWER_UP = "tran 10n 8u 7.95u uic"
+CONFIG = Path(__file__).resolve().parent.parent / "signoff" / "beryl_tap.toml"
 
 
 class RunError(Exception):
@@ -33,6 +35,41 @@ def expand(path, seen=()):
             lines += expand((path.parent / match.group(1)).resolve(), seen + (path,))
         else:
             lines.append(line)
+    return lines
+
+
+def drawn_cells(config=CONFIG):
+    """Names of the cells that the configuration simulates from a layout."""
+    try:
+        data = tomllib.loads(Path(config).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as err:
+        raise RunError(f"{Path(config).name}: unreadable ({err})") from err
+    return {cell["name"].lower() for cell in data.get("cell", []) if "layout" in cell}
+
+
+def subcircuits(lines):
+    names = set()
+    for line in lines:
+        match = re.match(r"\s*\.subckt\s+(\S+)", line, re.I)
+        if match:
+            names.add(match.group(1).lower())
+    return names
+
+
+def inline(path, netlist, config=CONFIG):
+    """The deck's lines with its includes inlined, refused when an included file defines a
+    drawn cell that the netlist lacks. ngspice keeps the first definition of a subcircuit and
+    only warns at the second, so a drawn cell left out of a bench's cell list would silently
+    be simulated from its schematic."""
+    lines = expand(Path(path).resolve())
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise RunError(f"{netlist}: missing")
+    missing = sorted((subcircuits(lines) & drawn_cells(config))
+                     - subcircuits(netlist.read_text().splitlines()))
+    if missing:
+        raise RunError(f"{Path(path).name} defines the drawn cell {', '.join(missing)}, which the "
+                       "netlist lacks: list it in the bench's cell list")
     return lines
 
 
@@ -97,7 +134,7 @@ def main(deck_path):
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = Path(os.environ["SIGNOFF_HEADER"])
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
-    lines = expand(Path(deck_path).resolve())
+    lines = inline(deck_path, netlist)
     title, body = lines[0], lines[1:]
     circuit, control = split_control(body)
     top = [title, f".include {header}", f".include {netlist}"]

@@ -18,7 +18,7 @@ sys.path.insert(0, str(ROOT / "model"))
 import inl_fit  # noqa: E402
 from beryl_model import (BerylModel, ModelError, Parameters, SPAN, fit_line,  # noqa: E402
                          fit_noise, fit_tau)
-from guided_op import RunError, expand  # noqa: E402
+from guided_op import RunError, inline  # noqa: E402
 
 SOURCE_OHM = 1e3
 PROBE_AMP = 10e-6  # model_path.sp's probe current
@@ -31,8 +31,8 @@ class BenchError(Exception):
 
 def deck(name, folder):
     """A bench deck with the run's header and netlist in front of its circuit."""
-    lines = expand(ROOT / "benches" / name)
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    lines = inline(ROOT / "benches" / name, netlist)
     text = "\n".join([lines[0], f".include {header}", f".include {netlist}"] + lines[1:]) + "\n"
     path = folder / name
     path.write_text(text)

@@ -78,3 +78,60 @@ def test_includes_are_inlined_relative_to_their_file(tmp_path):
     deck.write_text("title\n.include nowhere.inc\n")
     with pytest.raises(guided_op.RunError, match="missing"):
         guided_op.expand(deck)
+
+
+CONFIG = """
+[library]
+cells = ["beryl_sw", "beryl_dec"]
+
+[[cell]]
+name = "beryl_sw"
+layout = "build/gds/beryl_sw.gds"
+parasitics = "c"
+
+[[cell]]
+name = "beryl_dec"
+parasitics = "c"
+"""
+
+
+def drawn_deck(tmp_path):
+    (tmp_path / "config.toml").write_text(CONFIG)
+    (tmp_path / "parent.sp").write_text(".subckt beryl_mux a b\nxsw a b beryl_sw\n.ends\n"
+                                        ".subckt beryl_sw a b\nr1 a b 1k\n.ends\n"
+                                        ".SUBCKT beryl_dec a b\nr1 a b 2k\n.ends\n")
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\n.include parent.sp\nx1 in out beryl_mux\n")
+    return deck, tmp_path / "config.toml"
+
+
+def test_only_cells_with_a_layout_are_drawn(tmp_path):
+    _, config = drawn_deck(tmp_path)
+    assert guided_op.drawn_cells(config) == {"beryl_sw"}
+
+
+def test_drawn_cell_missing_from_the_netlist_is_refused(tmp_path):
+    deck, config = drawn_deck(tmp_path)
+    netlist = tmp_path / "netlist.spice"
+    netlist.write_text(".subckt beryl_dec a b\nr1 a b 2k\n.ends\n")
+    with pytest.raises(guided_op.RunError, match="beryl_sw"):
+        guided_op.inline(deck, netlist, config)
+
+
+def test_drawn_cell_in_the_netlist_is_accepted(tmp_path):
+    deck, config = drawn_deck(tmp_path)
+    netlist = tmp_path / "netlist.spice"
+    netlist.write_text(".SUBCKT BERYL_SW a b\nc1 a 0 1f\n.ends\n")
+    lines = guided_op.inline(deck, netlist, config)
+    assert lines[0] == "title" and lines[-1] == "x1 in out beryl_mux"
+
+
+def test_missing_netlist_or_garbled_config_fails(tmp_path):
+    deck, config = drawn_deck(tmp_path)
+    with pytest.raises(guided_op.RunError, match="missing"):
+        guided_op.inline(deck, tmp_path / "none.spice", config)
+    netlist = tmp_path / "netlist.spice"
+    netlist.write_text(".subckt beryl_sw a b\n.ends\n")
+    config.write_text("[[cell]\nname = ")
+    with pytest.raises(guided_op.RunError, match="unreadable"):
+        guided_op.inline(deck, netlist, config)

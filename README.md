@@ -21,85 +21,6 @@ capacitors are used; vdda is 3.0 to 3.6 V and the junction 0 to 105 C.
  OTA input replica ─ sense ─ beryl_bias ─ ok ─ core
 ```
 
-The input pair of the OTA has its n-well on vdda rather than on its common source. The body
-effect raises the pair's threshold by about 0.5 V at the bottom of the range, which keeps the
-pair saturated with vin at 0.15 V.
-
-ok tells the core that the path works. A replica of the OTA's input side (a tenth of a tail
-unit, 2 uA, through one device with its gate on the selected input, at 16 times the pair's
-current per square so that it starves before the pair does) sends its current to beryl_bias.
-There a diode and a 1:1 copy set it against 70 % of its nominal value taken from the bench
-current, on a small node of its own; once the replica falls short, an NMOS follower from vddc
-pulls ok low within nanoseconds, so that ok falls in a vdda dip before out leaves its input.
-ok rises only while the bench current is present and the replica is biased, so it stays low
-while vdda is too low for the selected input, and it is 0 in power-down.
-
-## Pins
-
-| pin | direction | level | function |
-|---|---|---|---|
-| ain0..ain7 | in | 0.15-1.6 V | observed nodes |
-| tp_hi, tp_lo | in | tester | test divider ends (2.0 V and 0 V in test) |
-| out | out | 0.15-1.6 V | to the pad, 10 pF (30 pF allowed) |
-| ibias | in | 10 uA | bench current, sunk into the macro |
-| ok | out | vddc | the OTA is biased at the selected input, pd = 0; 0 in power-down |
-| sel0..sel2, en, tm | in | vddc | channel select, enable, test mode (ch8 with tap = sel1..sel0) |
-| pd | in | vddc | power-down; the macro is also off whenever vddc is absent |
-| vdda, vddc, vss | supply | 3.0-3.6 V, 1.08-1.32 V, 0 V | |
-
-## Core layout
-
-The OTA and its bias are drawn by layout/beryl_core.py from the kit's PCells: the input pair
-as a common centroid of eight 42/1.2 um units (ABBA over BAAB) with end dummies, the NMOS
-mirror interdigitated with end dummies, the pair, tail and replica in one n-well on vdda, and
-the 62 x 62 um Miller capacitor beside the output stage. The output PMOS sits above the Miller
-capacitor in an n-well of its own inside its own n-tap ring, and the output NMOS inside a
-closed substrate-tie ring, so that the output stage's junction and substrate currents during
-an edge into the pad return through ties of their own and not through the pair's well. The
-bias has its vddc-body PMOS in an n-well of its own. The mux, shifters, decoder and divider
-are not drawn and stay schematics with estimated wire loads and coupling.
-
-![the drawn OTA (left) and bias (right)](doc/beryl_core.png)
-
-| cell | size | area | extracted wiring |
-|---|---|---|---|
-| beryl_ota | 140.7 x 81.9 um | 11,523 um2 | 544 fF |
-| beryl_bias | 71.1 x 56.3 um | 4,004 um2 | 247 fF |
-
-Areas are those signoff prints, and the extracted wiring is the sum of the capacitors in each
-cell's extraction (the wiring only, not the 5 x 5 um capacitor on nokb), both from `signoff run
-signoff/beryl_core.toml` in the CI run of commit d336160 (SIGNOFF PASS; see Results).
-
-In the bias, the replica's current enters a diode (sense) beside the inverter that drives ok,
-the follower's gate node nfail and its output nokb. A vss line runs between sense and the
-others on Metal3 in the routing channel and on Metal2 above and below the sense devices' row,
-and the sense line on Metal3 stops at its own two Metal2 lines, so that none of ok, nokb and
-nfail crosses it. In that run's extraction (build/signoff/beryl_core/netlists/beryl_bias.spice)
-sense couples to ok by 0.0054 fF, to nokb by 0.0089 fF and to nfail by 0.093 fF, against
-3.75 fF from ok in the extraction of the drawing before the vss shields (0653913, `signoff
-extract`); sense carries 15 fF of wiring in the two cells. nokb has a 5 x 5 um MIM capacitor
-(38 fF) to vddc beside the vddc well, with its Metal5 plate on vddc facing the circuit below,
-so that ok stays low while vddc comes up before vdda. Row ok_rises_once (powerseq) holds ok
-to exactly one rise on a 100 us vdda ramp, and row ok_vddc_ramp holds ok's peak while vddc
-comes up with vdda off to 0.3 vddc (0.202 V at worst, slow_cold; about 1.1 V without the
-capacitor), both met at every corner in the CI run of d336160.
-
-The extraction is capacitance only (parasitics = "c"). No wire, well or substrate resistance
-is extracted, so no bench can show coupling through the wells or the substrate. The separate
-well and the tie rings of the output stage are judged by DRC, LVS and layout/rules.py only.
-Magic extracts the body of the rppd nulling resistor (Rz) as a node of its own, with 3.9 fF to
-the substrate, and the netlist leaves that node floating, tied to ground through 1e15 ohm.
-Only 0.9 fF of coupling joins it to n1, nz and out. The capacitance of the resistor body is
-simulated in the kit's rppd model instead, which puts 90 aF/um2 and 25 aF/um of the body at
-its two ends against its third terminal (vss), 1.8 fF at each end of Rz (an ac run of the
-model alone), because the extracted netlist leaves the model's postsim at 0.
-
-signoff/beryl_core.toml checks both cells with the kit's DRC (zero errors) and LVS (match),
-extracts their capacitance, and holds the phase margin on the extracted cells alone; its
-fault (tests/faults/pair_well_on_tail.patch, the pair's well tied to the common source) is
-caught by LVS. layout/rules.py measures the kit's LU.b and wide-metal spacing rules on the
-same GDS: no violation in either cell.
-
 ## Results
 
 The limits are the specification's (signoff/beryl_tap.limits.toml). All figures below come
@@ -223,6 +144,87 @@ the model's and the controller's cases (doc/design_review.rst).
 - The whole of CI took 1562 s on the clean clone (`ci time` printed by .ci/run).
 - Long ramp records (4096 points a channel at three corners, seeded noise) are the model's:
   doc/records.md, worst INL with noise 0.079 mV at fast_hot.
+
+## Design
+
+The input pair of the OTA has its n-well on vdda rather than on its common source. The body
+effect raises the pair's threshold by about 0.5 V at the bottom of the range, which keeps the
+pair saturated with vin at 0.15 V.
+
+ok tells the core that the path works. A replica of the OTA's input side (a tenth of a tail
+unit, 2 uA, through one device with its gate on the selected input, at 16 times the pair's
+current per square so that it starves before the pair does) sends its current to beryl_bias.
+There a diode and a 1:1 copy set it against 70 % of its nominal value taken from the bench
+current, on a small node of its own; once the replica falls short, an NMOS follower from vddc
+pulls ok low within nanoseconds, so that ok falls in a vdda dip before out leaves its input.
+ok rises only while the bench current is present and the replica is biased, so it stays low
+while vdda is too low for the selected input, and it is 0 in power-down.
+
+## Pins
+
+| pin | direction | level | function |
+|---|---|---|---|
+| ain0..ain7 | in | 0.15-1.6 V | observed nodes |
+| tp_hi, tp_lo | in | tester | test divider ends (2.0 V and 0 V in test) |
+| out | out | 0.15-1.6 V | to the pad, 10 pF (30 pF allowed) |
+| ibias | in | 10 uA | bench current, sunk into the macro |
+| ok | out | vddc | the OTA is biased at the selected input, pd = 0; 0 in power-down |
+| sel0..sel2, en, tm | in | vddc | channel select, enable, test mode (ch8 with tap = sel1..sel0) |
+| pd | in | vddc | power-down; the macro is also off whenever vddc is absent |
+| vdda, vddc, vss | supply | 3.0-3.6 V, 1.08-1.32 V, 0 V | |
+
+## Core layout
+
+The OTA and its bias are drawn by layout/beryl_core.py from the kit's PCells: the input pair
+as a common centroid of eight 42/1.2 um units (ABBA over BAAB) with end dummies, the NMOS
+mirror interdigitated with end dummies, the pair, tail and replica in one n-well on vdda, and
+the 62 x 62 um Miller capacitor beside the output stage. The output PMOS sits above the Miller
+capacitor in an n-well of its own inside its own n-tap ring, and the output NMOS inside a
+closed substrate-tie ring, so that the output stage's junction and substrate currents during
+an edge into the pad return through ties of their own and not through the pair's well. The
+bias has its vddc-body PMOS in an n-well of its own. The mux, shifters, decoder and divider
+are not drawn and stay schematics with estimated wire loads and coupling.
+
+![the drawn OTA (left) and bias (right)](doc/beryl_core.png)
+
+| cell | size | area | extracted wiring |
+|---|---|---|---|
+| beryl_ota | 140.7 x 81.9 um | 11,523 um2 | 544 fF |
+| beryl_bias | 71.1 x 56.3 um | 4,004 um2 | 247 fF |
+
+Areas are those signoff prints, and the extracted wiring is the sum of the capacitors in each
+cell's extraction (the wiring only, not the 5 x 5 um capacitor on nokb), both from `signoff run
+signoff/beryl_core.toml` in the CI run of commit d336160 (SIGNOFF PASS; see Results).
+
+In the bias, the replica's current enters a diode (sense) beside the inverter that drives ok,
+the follower's gate node nfail and its output nokb. A vss line runs between sense and the
+others on Metal3 in the routing channel and on Metal2 above and below the sense devices' row,
+and the sense line on Metal3 stops at its own two Metal2 lines, so that none of ok, nokb and
+nfail crosses it. In that run's extraction (build/signoff/beryl_core/netlists/beryl_bias.spice)
+sense couples to ok by 0.0054 fF, to nokb by 0.0089 fF and to nfail by 0.093 fF, against
+3.75 fF from ok in the extraction of the drawing before the vss shields (0653913, `signoff
+extract`); sense carries 15 fF of wiring in the two cells. nokb has a 5 x 5 um MIM capacitor
+(38 fF) to vddc beside the vddc well, with its Metal5 plate on vddc facing the circuit below,
+so that ok stays low while vddc comes up before vdda. Row ok_rises_once (powerseq) holds ok
+to exactly one rise on a 100 us vdda ramp, and row ok_vddc_ramp holds ok's peak while vddc
+comes up with vdda off to 0.3 vddc (0.202 V at worst, slow_cold; about 1.1 V without the
+capacitor), both met at every corner in the CI run of d336160.
+
+The extraction is capacitance only (parasitics = "c"). No wire, well or substrate resistance
+is extracted, so no bench can show coupling through the wells or the substrate. The separate
+well and the tie rings of the output stage are judged by DRC, LVS and layout/rules.py only.
+Magic extracts the body of the rppd nulling resistor (Rz) as a node of its own, with 3.9 fF to
+the substrate, and the netlist leaves that node floating, tied to ground through 1e15 ohm.
+Only 0.9 fF of coupling joins it to n1, nz and out. The capacitance of the resistor body is
+simulated in the kit's rppd model instead, which puts 90 aF/um2 and 25 aF/um of the body at
+its two ends against its third terminal (vss), 1.8 fF at each end of Rz (an ac run of the
+model alone), because the extracted netlist leaves the model's postsim at 0.
+
+signoff/beryl_core.toml checks both cells with the kit's DRC (zero errors) and LVS (match),
+extracts their capacitance, and holds the phase margin on the extracted cells alone; its
+fault (tests/faults/pair_well_on_tail.patch, the pair's well tied to the common source) is
+caught by LVS. layout/rules.py measures the kit's LU.b and wide-metal spacing rules on the
+same GDS: no violation in either cell.
 
 ## Layout of the repository
 

@@ -163,9 +163,12 @@ schematics with estimated wire loads), schematic (no drawn cell), or model.
 Not met: the current into an input driven to -0.3 V on an off channel reaches 349 nA at
 fast_hot against the specification's 10 nA; the selected channel moves by less than 0.15 uV
 meanwhile. An off outer NMOS with its gate at vss conducts once its terminal is 0.3 V below
-vss, and only a gate driver that follows min(vss, a) would remove it; the one such driver
-tried needs the kit's isolated p-well, which the sign-off's LVS cannot check. After four
-attempts (doc/attempts/) the row stands as out of reach.
+vss, and only a gate driver that follows min(vss, a) would remove it. The one such driver
+tried met the row (2.12 nA at fast_hot, schematic) but needs the kit's isolated p-well
+(isolbox), which can be neither checked by LVS nor extracted here, so a switch built on it
+could not be drawn and signed off. After four attempts (doc/attempts/) the row stands as out
+of reach. An integrator who drives an input below vss must allow for this current (349 nA at
+-0.3 V and fast_hot, 4.55 nA at tt).
 
 ## Characterisation
 

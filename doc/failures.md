@@ -19,9 +19,12 @@ each, in doc/attempts/neg_input_current_1.md to _4.md:
 1. A longer outer NMOS (0.6 to 2 um): 349 to 338 nA.
 2. Width and length survey: 1/2 um still draws 34 nA and misses the on-resistance budget.
 3. The gate at -0.3 V: 1.8 nA, so only a gate pulled to min(vss, a) removes the current.
-4. That driver on isolated NMOS in the kit's isolbox: 2.12 nA at fast_hot, but the break 0.1
-   ns slower, and signoff's LVS refuses the isolbox ("neither a defined subcircuit nor a
-   device of the kit"), so the switch could never be drawn and checked.
+4. That driver on isolated NMOS in the kit's isolbox: 2.12 nA at fast_hot, which meets the
+   row. It is not kept because the isolbox can be neither checked by LVS nor extracted here:
+   Magic does not extract it, signoff's LVS refuses it ("neither a defined subcircuit nor a
+   device of the kit"), and the kit's own KLayout LVS deck leaves its isolbox extractor
+   disabled. The break 0.1 ns slower (1.28 against 1.17 ns) is a figure inside sw_off's
+   20 ns limit, not a cost.
 Open: the row neg_input_current stays pending at fast_hot with its figure as built, 349 nA,
 marked out_of_reach with those four records.
 

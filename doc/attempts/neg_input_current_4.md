@@ -36,5 +36,11 @@ through signoff's LVS, is refused: Magic cannot extract the isolbox, and signoff
 the kit's KLayout deck rejects the schematic ("xib uses isolbox, which is neither a defined
 subcircuit nor a device of the kit").
 
-Figure: 2.12 nA at fast_hot, met, but the break is 0.1 ns slower and the switch could never be
-drawn and checked by LVS, so beryl_sw keeps its built circuit.
+Figure: 2.12 nA at fast_hot with variant 5, which meets the row. The driver is not kept
+because the isolated NMOS it needs can be neither verified nor extracted here: Magic does not
+extract the kit's isolbox, signoff's LVS refuses a schematic that uses it, and the kit's own
+KLayout LVS deck leaves its isolbox extractor disabled. A switch built on it could never be
+drawn, checked by LVS and simulated from its extraction, as every drawn cell of this macro
+is. The break 0.1 ns slower (1.28 against 1.17 ns at fast_hot) is no cost, since the limit
+of sw_off is 20 ns. beryl_sw keeps its built circuit, and the row stays out of reach with its
+best figure, 2.12 nA with the isolated driver against 349 nA as built.
