@@ -1,17 +1,19 @@
 #!/usr/bin/env python3
-"""Runs benches/brownout.sp with the controller in the loop (d_cosim, Icarus).
+"""A brown-out with the controller in the loop (d_cosim, Icarus): benches/brownout.sp.
 
-ch0 is read at 1.6 V while vdda dips to 2.0 V and comes back. The deck's .param line gives
-the timeline; the clock runs from the reset release to the end. ready is taken at the
-controller's own register: the bridge's 113 ns delay and half its edge come off its edges.
-ok reaches the controller through an adc_bridge, which passes a crossing at the first time
-point past it; ok_seen_ns is that lag.
+Drives: the macro powered up and reading ch0 at 1.6 V, the clock running from the reset
+release to the end, while vdda leaves its corner value, dips to 2.0 V for 20 us and comes
+back; the deck's .param line gives the timeline, which this script reads. The deck file is
+inlined after $SIGNOFF_HEADER and $SIGNOFF_NETLIST by dcosim.run_deck.
 
-Figures: ready_fall_tck (ok's fall as the controller sees it to ready falling, in clock
+Measures: ready_fall_tck (ok's fall as the controller sees it to ready falling, in clock
 periods), ready_err_mv (largest |out - ain0| while ready is high), ready_count (rises of
 ready), ready_back_us (vdda back at its corner value to the rise of ready that lasts to the
 end; the whole window, negative, if ready is low at the end), ok_fall_us and ok_fall_vdda_v
-(ok's fall from the start of the dip, and vdda there), time_points and cpu_s (the run's cost).
+(ok's fall from the start of the dip, and vdda there), ok_seen_ns (ok's fall to the time
+point at which the controller's adc_bridge passes it), time_points and cpu_s (the run's
+cost). ready is taken at the controller's own register: the deck's d_cosim delay and half
+its bridge edge come off its edges.
 """
 import bisect
 import os
@@ -21,9 +23,8 @@ from pathlib import Path
 
 BENCHES = Path(__file__).resolve().parent
 sys.path.insert(0, str(BENCHES))
-import ctrl_sim  # noqa: E402
+import dcosim  # noqa: E402
 import guided_op  # noqa: E402
-import top_cosim  # noqa: E402
 
 DECK = BENCHES / "brownout.sp"
 RECORD = "brownout_record.txt"
@@ -36,7 +37,7 @@ EDGE = 5e-9             # the deck's bridge edges
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6,
           "g": 1e9}
 
-BenchError = ctrl_sim.BenchError
+BenchError = dcosim.BenchError
 
 
 def number(text):
@@ -94,7 +95,7 @@ def interpolate(times, trace, t):
 def ready_spans(times, ready, threshold, shift):
     """(from, to) spans in which ready is high, its edges moved earlier by shift."""
     spans, start = [], 0.0 if ready[0] > threshold else None
-    for t, sense, _ in ctrl_sim.crossings(times, ready, threshold):
+    for t, sense, _ in dcosim.crossings(times, ready, threshold):
         if sense > 0:
             start = t - shift
         elif start is not None:
@@ -115,13 +116,13 @@ def brownout_figures(record, times_of, vddc, delay=DELAY + EDGE / 2):
     dip = times_of["tdip"]
     back = dip + 2 * times_of["tedge"] + times_of["tlow"]
 
-    ok_falls = [(t, k) for t, s, k in ctrl_sim.crossings(times, record["v(ok)"], half)
+    ok_falls = [(t, k) for t, s, k in dcosim.crossings(times, record["v(ok)"], half)
                 if s < 0 and t >= dip]
     if not ok_falls:
         raise BenchError("ok never fell in the dip")
     ok_fall, seen = ok_falls[0][0], times[ok_falls[0][1]]
     ready_edges = [(t - delay, s)
-                   for t, s, _ in ctrl_sim.crossings(times, record["v(ready_s)"], half)]
+                   for t, s, _ in dcosim.crossings(times, record["v(ready_s)"], half)]
     ready_falls = [t for t, s in ready_edges if s < 0 and t >= dip]
     if not ready_falls:
         raise BenchError("ready never fell in the dip")
@@ -156,18 +157,18 @@ def main():
     header = Path(os.environ["SIGNOFF_HEADER"])
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
     vddc = float(os.environ["SIGNOFF_VDDC"])
-    for path in (header, netlist, ctrl_sim.RTL, DECK):
+    for path in (header, netlist, dcosim.RTL, DECK):
         if not path.is_file():
             raise BenchError(f"{path}: missing")
     times_of = timeline(DECK.read_text())
     folder.mkdir(parents=True, exist_ok=True)
 
     clock, requests = sources(times_of["treset"], times_of["tstop"])
-    log, cpu = top_cosim.cosim(DECK, "brownout", folder, header, netlist, clock, requests)
+    log, cpu = dcosim.run_deck(DECK, "brownout", folder, header, netlist, clock, requests)
 
-    record = ctrl_sim.read_record(folder / RECORD, COLUMNS)
+    record = dcosim.read_record(folder / RECORD, COLUMNS)
     values = brownout_figures(record, times_of, vddc)
-    values["time_points"] = top_cosim.time_points(log)
+    values["time_points"] = dcosim.time_points(log)
     values["cpu_s"] = cpu
     for name, value in values.items():
         print(f"{name} = {value:.6g}")

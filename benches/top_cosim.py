@@ -1,14 +1,19 @@
 #!/usr/bin/env python3
-"""Runs benches/top.sp with the controller in the loop (d_cosim, Icarus).
+"""The whole macro with the controller in the loop (d_cosim, Icarus): benches/top.sp.
 
-Compiles rtl/beryl_ctrl.sv behind ctrl_sim's one-vector wrapper into $SIGNOFF_DIR, writes the
-clock bursts and the requests that gen_ramps types out for the deck's d_source models, and
-runs the deck on $SIGNOFF_HEADER and $SIGNOFF_NETLIST. Any line where d_cosim and Icarus lose
-step fails the run. Passes the deck's figures through and adds those read from ready:
-ready_err_mv (largest |out - selected input| while ready is high), ready_count (rises of
-ready) and ready_margin_us (least time from ready rising to its ramp or reading; a segment
-whose ready never rose counts its whole window, negative). time_points and cpu_s are the
-run's own cost.
+Drives: the supplies up from 0 V, then, through the controller's requests, each of the nine
+channels in turn while its input ramps from 0.15 to 1.6 V (the other inputs held at distinct
+levels), then test mode with each of the four taps read from tp_hi = 2.0 V and tp_lo = 0 V.
+The controller's clock runs only in bursts, from each request to ready and through the wake
+timer; gen_ramps types out the deck, the clock bursts and the requests.
+
+Measures: the deck's own figures, passed through (each channel's and tap's error, err_mv,
+tap_err_mv, lag_mv, bbm_min_ns and the tap bus's largest excursion), and from the record of
+ready: ready_err_mv (largest |out - selected input| while ready is high), ready_count (rises
+of ready) and ready_margin_us (least time from ready rising to its ramp or reading; a segment
+whose ready never rose counts its whole window, negative); time_points and cpu_s, the run's
+own cost. The deck file is inlined after $SIGNOFF_HEADER and $SIGNOFF_NETLIST by
+dcosim.run_deck; a line where d_cosim and Icarus lose step fails the run.
 """
 import bisect
 import os
@@ -18,7 +23,7 @@ from pathlib import Path
 
 BENCHES = Path(__file__).resolve().parent
 sys.path.insert(0, str(BENCHES))
-import ctrl_sim  # noqa: E402
+import dcosim  # noqa: E402
 import gen_ramps  # noqa: E402
 import guided_op  # noqa: E402
 
@@ -29,8 +34,7 @@ TAP_FIGURES = [f"tap{j + 1}_{name}" for j in range(len(gen_ramps.TAP_UNITS))
 DECK_FIGURES = CHANNEL_FIGURES + TAP_FIGURES + ["tap_err_mv", "tapbus_max_mv", "err_mv",
                                                 "lag_mv", "bbm_min_ns"]
 
-
-BenchError = ctrl_sim.BenchError
+BenchError = dcosim.BenchError
 
 
 def deck_figures(text, names=DECK_FIGURES):
@@ -51,20 +55,13 @@ def deck_figures(text, names=DECK_FIGURES):
     return values
 
 
-def time_points(text):
-    found = re.findall(r"^No\. of Data Rows\s*:\s*(\d+)\s*$", text, re.M)
-    if len(found) != 1:
-        raise BenchError(f"{len(found)} 'No. of Data Rows' lines where one was expected")
-    return int(found[0])
-
-
 def read_record(path, columns=gen_ramps.READY_COLUMNS):
-    return ctrl_sim.read_record(path, columns)
+    return dcosim.read_record(path, columns)
 
 
 def rises(times, trace, threshold):
     """Times at which the trace crosses the threshold upwards, interpolated."""
-    return [t for t, sense, _ in ctrl_sim.crossings(times, trace, threshold) if sense > 0]
+    return [t for t, sense, _ in dcosim.crossings(times, trace, threshold) if sense > 0]
 
 
 def windows(segments, stop_us):
@@ -101,24 +98,12 @@ def ready_figures(record, segments, stop_us, vddc):
             "ready_margin_us": margin * 1e6}
 
 
-def cosim(bench, name, folder, header, netlist, clock, requests):
-    """Runs a deck file with the controller in d_cosim: its includes inlined after the
-    sign-off's header and netlist, the clock and request sources in NAME_clock.txt and
-    NAME_requests.txt, which the deck reads. Returns ngspice's log and the CPU seconds."""
-    lines = guided_op.expand(bench)
-    circuit, control = guided_op.split_control(lines[1:])
-    deck = "\n".join([lines[0], f".include {header}", f".include {netlist}"]
-                     + circuit + control + [".end"]) + "\n"
-    return ctrl_sim.run_cosim(folder, f"{name}_cosim", deck,
-                              {f"{name}_clock.txt": clock, f"{name}_requests.txt": requests})
-
-
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = Path(os.environ["SIGNOFF_HEADER"])
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
     vddc = float(os.environ["SIGNOFF_VDDC"])
-    for path in (header, netlist, ctrl_sim.RTL, DECK):
+    for path in (header, netlist, dcosim.RTL, DECK):
         if not path.is_file():
             raise BenchError(f"{path}: missing")
     if DECK.read_text() != gen_ramps.deck():
@@ -127,10 +112,10 @@ def main():
 
     segments = gen_ramps.top_segments()
     clock, requests = gen_ramps.top_sources(segments)
-    log, cpu = cosim(DECK, "top", folder, header, netlist, clock, requests)
+    log, cpu = dcosim.run_deck(DECK, "top", folder, header, netlist, clock, requests)
 
     values = deck_figures(log)
-    points = time_points(log)
+    points = dcosim.time_points(log)
     record = read_record(folder / gen_ramps.READY_RECORD)
     ready = ready_figures(record, segments, gen_ramps.top_stop(segments), vddc)
     for name in DECK_FIGURES:

@@ -280,18 +280,18 @@ the entry names another run.
      - ctrl_sim compared only channel 3's switch gate, with requests in {0, 2, 3, 4, 5}; a
        decoder whose on3 ignores s2 (code 7 turns channel 3 on too) passed with no mismatch.
      - serious
-     - benches/ctrl_sim.py compares all fifteen switch gates (on0..on8, tap1..tap4, park, the
-       tap park) with the command of the controller's pins at every time point, over every sel
-       code, tm with each tap, en and pd changes, a request inside a break and inside the
-       settle, and a reset while on; it fails if any code is never held long enough for a
-       make. Allowances: make 83 ns and break 7.0 ns, the worst delays measured at the three
-       corners (make 66.1 ns on ch3 at slow_cold, break 5.2 ns on the tap park) plus 25 %. It
-       runs at every corner.
+     - benches/ctrl_cosim.py (the co-simulation, part of ctrl_sim until DR34) compares all
+       fifteen switch gates (on0..on8, tap1..tap4, park, the tap park) with the command of the
+       controller's pins at every time point, over every sel code, tm with each tap, en and pd
+       changes, a request inside a break and inside the settle, and a reset while on; it fails
+       if any code is never held long enough for a make. Allowances: make 83 ns and break
+       7.0 ns, the worst delays measured at the three corners (make 66.1 ns on ch3 at
+       slow_cold, break 5.2 ns on the tap park) plus 25 %. It runs at every corner.
      - Rows ctrl_gate (0 gate-cycles out of step), ctrl_touch (0 ns with two gates of one bus
        on) and ctrl_gate_cycles (at least 1900): 0, 0 ns and 1910 cycles at
-       tt, slow_cold and fast_hot. Fault dec_on3_ignores_s2
-       (tests/faults/) must fail ctrl_gate: caught, 146 to 148 gate-cycles out of
-       step.
+       tt, slow_cold and fast_hot. Fault dec_on3_ignores_s2 (tests/faults/) failed ctrl_gate
+       with 146 to 148 gate-cycles out of step; since DR34 it is aimed at the decoder's own
+       row dec_truth, which sees it in a 14 s run (1 output bit wrong at tt).
    * - DR17
      - ready's fall on ok was checked in the RTL bench only, never against the OTA's real ok:
        top's clock runs in bursts and vdda never dips.
@@ -364,9 +364,14 @@ the entry names another run.
      - Command benches would stay on the schematic once a cell is drawn, since ngspice keeps
        the first definition of a subcircuit.
      - serious
-     - Later work: the drawn mux, its cell lists and guided_op's refusal belong to the drawing
-       of the analog path.
-     - Not covered yet.
+     - guided_op.inline refuses to inline a file that defines a drawn cell missing from
+       $SIGNOFF_NETLIST; every command bench that simulates the macro (noise, xtalk, top,
+       brownout, model, ctrl_cosim) lists every leaf and drawn cell, and the co-simulation
+       decks (top, brownout through dcosim.run_deck, ctrl_cosim for its supplies and
+       beryl_mux) inline their includes with it instead of a bare .include after the netlist.
+       The drawn mux and its cell list are later work.
+     - tests/test_guided_op.py and tests/test_dcosim.py: a netlist lacking a drawn cell is
+       refused. xtalk on the extracted mux: not covered yet.
    * - DR25
      - The mux's new ports and a flat extraction's names would break five benches.
      - serious
@@ -392,3 +397,23 @@ the entry names another run.
      - minor
      - Later work: a test-mode xtalk case with tm = 1 on tap 3, with the drawn mux.
      - Not covered yet.
+   * - DR34
+     - CI time grows past its budget as the macro is drawn: the RTL figures came from the
+       co-simulation bench, which runs at every corner, and the faults aimed at it reran it.
+     - serious
+     - ctrl_sim is an Icarus-only command bench with no_corners (the self-checking bench and
+       the reset test; it reads $SIGNOFF_NETLIST only to check the cells that the
+       controller's pins drive); the co-simulation is ctrl_cosim, at every corner, with the
+       rows ctrl_gate, ctrl_touch and ctrl_gate_cycles. ctrl_wake_not_cleared is aimed at
+       ctrl_bench (ctrl_sim), dec_on3_ignores_s2 at dec_truth (the dec bench).
+     - At tt (``signoff sim signoff/beryl_tap.toml BENCH --corner tt -j 2``): ctrl_sim
+       failures 0, reset_unknowns 0, 0.6 s of CPU; ctrl_cosim 0 gate-cycles, 0 ns, 1910
+       cycles, 294.8 s. Planted at tt: ctrl_wake_not_cleared gives failures = 2060 in
+       ctrl_sim; dec_on3_ignores_s2 gives dec_errors = 1 in dec (14 s). The clean-clone CI
+       time with the whole macro extracted: not measured yet.
+   * - DR37
+     - brownout.py and top_cosim.py opened with paragraphs of results, which go stale.
+     - minor
+     - Every bench module's docstring (``benches/*.py``) says what the bench drives and
+       measures; figures are printed by the run and given in the datasheet with their run.
+     - ``benches/*.py``.

@@ -8,7 +8,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import brownout  # noqa: E402
-import ctrl_sim  # noqa: E402
+import dcosim  # noqa: E402
 import gen_ramps  # noqa: E402
 
 US = 1e-6
@@ -120,15 +120,15 @@ def test_missing_or_garbled_record_fails(tmp_path):
                                  for k in range(len(record["time"]))]
     text = "\n".join(rows) + "\n"
     (tmp_path / "r.txt").write_text(text)
-    back = ctrl_sim.read_record(tmp_path / "r.txt", brownout.COLUMNS)
+    back = dcosim.read_record(tmp_path / "r.txt", brownout.COLUMNS)
     assert figures(back)["ready_count"] == 2
     with pytest.raises(brownout.BenchError, match="missing"):
-        ctrl_sim.read_record(tmp_path / "none.txt", brownout.COLUMNS)
+        dcosim.read_record(tmp_path / "none.txt", brownout.COLUMNS)
     for garbled in (text.replace("v(ok)", "v(okb)", 1), text.replace("1.600200000e+00", "x", 1),
                     "\n".join(rows[:5] + [rows[5].rsplit(None, 1)[0]] + rows[6:])):
         (tmp_path / "g.txt").write_text(garbled)
         with pytest.raises(brownout.BenchError):
-            ctrl_sim.read_record(tmp_path / "g.txt", brownout.COLUMNS)
+            dcosim.read_record(tmp_path / "g.txt", brownout.COLUMNS)
 
 
 def test_numbers_with_suffixes():

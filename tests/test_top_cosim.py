@@ -137,13 +137,6 @@ def test_deck_figures_each_once_and_numeric():
             top_cosim.deck_figures(bad, ["err_mv", "lag_mv"])
 
 
-def test_time_points():
-    assert top_cosim.time_points("x\nNo. of Data Rows : 20512\ny\n") == 20512
-    for bad in ("", "No. of Data Rows : 1\nNo. of Data Rows : 2\n", "No. of Data Rows : x\n"):
-        with pytest.raises(top_cosim.BenchError):
-            top_cosim.time_points(bad)
-
-
 def test_deck_prints_what_the_runner_reads():
     deck = gen_ramps.deck()
     echoed = re.findall(r"^echo (\w+) = ", deck, re.M)

@@ -230,6 +230,9 @@ tenth with 40 fingers of 1 um left most fingers unstrapped in the extraction; th
 code needs 10 um fingers or a different finger count.
 
 ## controller: bench and co-simulation
+The co-simulation was part of the bench ctrl_sim until DR34; it is ctrl_cosim now, and the
+entries below that name ctrl_sim for it keep the name it had then.
+
 - ctrl_sim: with d_cosim's default output delay and a 5 ns largest step, ngspice logged
   'time reversal in Icarus Shim VPI' and 'XSPICE time is behind vtime' at controller output
   changes. A step longer than the output delay makes d_cosim cut the step back behind a time
@@ -256,6 +259,14 @@ code needs 10 um fingers or a different finger count.
   small' at node vdda near cycle 1018 at tt; with 10 ns (output delay 12 ns) it stopped at
   0.6 us in the supply ramp with KLU and at 5 us with the default solver; chgtol = 1e-13
   (step 4 ns, KLU) stopped it too. The largest step stays at 4 ns.
+- ctrl_sim as an Icarus-only bench (DR34): signoff refused its figures, 'the command of
+  bench ctrl_sim never read $SIGNOFF_NETLIST, so its figures are not this circuit's'. A
+  command bench's figures count only if it reads the netlist. The bench now reads it for the
+  cells that the controller's pins drive (beryl_ls, beryl_pdls), checks that they are there
+  with the ports beryl_tap wires, and prints driven_cells; it simulates no transistor.
+- dec_on3_ignores_s2 was aimed at ctrl_gate, so each fault run reran the co-simulation at
+  every corner (about 5 min of CPU each). The decoder's own row dec_truth sees it (code 7
+  turns on3 on: 1 output bit wrong) in a run of about 14 s, and the fault is aimed there.
 - ctrl_flow: check_antennas leaves its report empty when no net fails, so the first reader
   took a clean run for a missing report. The count now comes from the route log, and the
   report must be empty exactly when that count is 0.
