@@ -32,23 +32,26 @@ netlists: venv
 	$(PYTHON) cells/gen_div.py
 	$(PYTHON) benches/gen_ramps.py
 
-# the drawn core: build/gds/beryl_ota.gds and build/gds/beryl_bias.gds
+# the drawn core: build/gds/beryl_ota.gds and build/gds/beryl_bias.gds; the switch:
+# build/gds/beryl_sw.gds
 layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/beryl_core.py
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/beryl_sw.py
 
-# own measure of the kit's LU.b and wide-metal spacing on the drawn core
+# own measure of the kit's LU.b and wide-metal spacing on the drawn cells
 rules: venv layout
-	$(PYTHON) layout/rules.py build/gds/beryl_ota.gds build/gds/beryl_bias.gds
+	$(PYTHON) layout/rules.py build/gds/beryl_ota.gds build/gds/beryl_bias.gds build/gds/beryl_sw.gds
 
 test: venv netlists
 	$(PYTHON) -m pytest -q tests
 
 # prints the list of what is not met or not built yet, then runs the sign-off of the drawn
-# core and of the whole macro
+# core, of the drawn analog path and of the whole macro
 signoff: netlists layout
 	@echo "signoff/pending: not met or not built yet"
 	@sed 's/^/  /' signoff/pending
 	signoff run signoff/beryl_core.toml
+	signoff run signoff/beryl_path.toml
 	signoff run $(CONFIG)
 
 check: test rules ctrl signoff
@@ -73,8 +76,8 @@ ctrl_flow: netlists layout
 records: venv netlists layout
 	$(PYTHON) model/records.py build/records --doc doc/records.md
 
-# the datasheet's curves from model, settle and loop runs, outside CI (the core's layout
-# PNG is layout/plot_core.py's)
+# the datasheet's curves from model, settle and loop runs, outside CI (the layout PNGs are
+# layout/plot_core.py's and layout/plot_sw.py's)
 plots: venv netlists layout
 	$(PYTHON) doc/plots.py build/plots
 

@@ -1,3 +1,4 @@
+* drawn in layout/beryl_sw.py; its wiring capacitance comes from the extraction
 .subckt beryl_sw a b on vdda vss
 
 * outer tg, a to m; n carries the bottom of the range, p helps at the top
@@ -50,21 +51,5 @@ xs1n gs onq vss vss sg13_hv_nmos w=1u l=0.6u
 xs2n gs gn vss vss sg13_hv_nmos w=1u l=0.6u
 xs1p s1 onq vdda vdda sg13_hv_pmos w=0.5u l=10u     $ weak pull-up, closes ~10 ns late
 xs2p gs gn s1 vdda sg13_hv_pmos w=0.5u l=10u
-
-* wire estimate
-cw1 m vss 5f
-cw2 gn vss 5f
-cw3 gpo vss 3f
-cw4 gs vss 3f
-cw5 nw vss 3f
-cw6 onb vss 2f
-cw7 onq vss 2f
-cw8 dly vss 2f
-cw9 dlyb vss 2f
-cw10 en vss 3f
-cw11 enb vss 5f
-cw12 e1 vss 2f
-cw13 s1 vss 2f
-cw14 dr vss 2f
 
 .ends beryl_sw

@@ -175,6 +175,18 @@ the six gate lines on a 0.9 um pitch so that the lowest clears the tie row's Met
 signoff/beryl_core.toml`, 2026-12-26). Moving the row up by 1 um instead had put nfail's
 line across pd's in the channel (LVS).
 
+## layout: first drawing of the switch
+The first build of layout/beryl_sw.py ran every gate, source and drain of both rows to the
+channel's Metal2 tracks on Metal1. Where a column of the NMOS row lay under one of the PMOS
+row on another net, the two strips met unless the lower one's track lay below the other's;
+these constraints formed cycles (b, gpo, en, m), so no order of the tracks met them (the
+script's own check reported 13 meetings before any DRC). The PMOS row now reaches its
+tracks on a short Metal1 strip to a Metal2 landing under the row and a Metal3 line down, so
+the rows' strips never meet, and nets whose spans lie apart share a track (nine tracks for
+sixteen nets). Copies stacked at the cell's full height, ring against ring, failed the kit's
+Cnt.b1 at the corners (the two rows' contacts form one array with 0.16 um between them);
+copies now overlap by one ring row, which passes with four mirrored copies.
+
 ## powerseq: time step collapse on the slow vdda ramp
 With the redrawn core extracted, the slow vdda ramp stopped at slow_cold with 'timestep too
 small' at 72.8 us, vdda near 0.68 V; the same deck on the earlier extraction passed. The ramp
