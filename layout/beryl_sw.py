@@ -7,7 +7,7 @@ Floor plan, bottom to top, all inside a closed substrate-tie ring:
 - the NMOS row, sources down to a substrate-tie row: the outer and inner TG's NMOS and the
   shunt at the left, the driver's NMOS to their right;
 - a channel of Metal2 tracks, one net a track or a part of one, which every gate, source and
-  drain reaches on a Metal1 strip from its row;
+  drain reaches: from the NMOS row on a Metal1 strip, from the PMOS row on Metal3;
 - the PMOS row: at the left, in an n-well of its own on nw = max(vdda, a), the outer PMOS
   (xpo), the well switches (xpw1, xpw2) and the last gpo stage (xi6p); at the right, in the
   vdda well, the inner PMOS (xpi) and the driver's PMOS; sources up to each well's tie row;
@@ -138,8 +138,6 @@ class Channel:
             for (a1, a2, na), (b1, b2, nb) in zip(spans, spans[1:]):
                 if b1 - 0.5 - 0.25 < a2:
                     problems.append(f"track of {na} and {nb}: spans meet at x = {b1:.2f}")
-        for net, xs in sorted(self.xs.items(), key=lambda item: min(item[1])):
-            print(f"beryl_sw: track {net}: x {min(xs):.2f} to {max(xs):.2f}")
         for problem in problems:
             print("beryl_sw:", problem)
         return not problems
