@@ -4,13 +4,15 @@ Run with `klayout -zz -r layout/beryl_sw.py`, KLAYOUT_PATH on the kit's klayout 
 
 Floor plan, bottom to top, all inside a closed substrate-tie ring:
 - the delay rppd (xdr) lying along the bottom, its two ends at the right;
-- the NMOS row, sources down to a substrate-tie row: the outer and inner TG's NMOS and the
-  shunt at the left, the driver's NMOS to their right;
+- the NMOS row, sources down to a substrate-tie row: the outer TG's NMOS and the shunt at
+  the left, the driver's NMOS to their right, the inner TG's NMOS at the right end under its
+  PMOS;
 - a channel of Metal2 tracks, one net a track or a part of one, which every gate, source and
   drain reaches: from the NMOS row on a Metal1 strip, from the PMOS row on Metal3;
 - the PMOS row: at the left, in an n-well of its own on nw = max(vdda, a), the outer PMOS
-  (xpo), the well switches (xpw1, xpw2) and the last gpo stage (xi6p); at the right, in the
-  vdda well, the inner PMOS (xpi) and the driver's PMOS; sources up to each well's tie row;
+  (xpo), the well switches (xpw1, xpw2) and the last gpo stage (xi6p); then, in the vdda
+  well, the driver's PMOS and at the right end the inner PMOS (xpi); sources up to each
+  well's tie row;
 - at the right, beside the driver, the delay cmim (xdc) and the Metal3 lines of dr and dly.
 Ports: a on Metal2 at the left edge, b on Metal2 at the right edge, vdda on a Metal3 strap
 along the top edge, vss on a Metal2 and Metal3 strap along the bottom edge, on on the Metal3
@@ -35,7 +37,6 @@ NW_ROW = [
     ("xpo", (10, 0.5, 2), "a", "gpo", "m"),
 ]
 PMOS_ROW = [
-    ("xpi", (10, 0.5, 2), "b", "enb", "m"),
     ("xi5p", (4, 0.5, 1), "gn", "enb", "vdda"),
     ("xi4p", (6, 0.5, 1), "vdda", "en", "enb"),
     ("xe2p", (4, 0.5, 1), "en", "dlyb", "e1"),
@@ -46,11 +47,11 @@ PMOS_ROW = [
     ("xi2p", (2, 0.5, 1), "vdda", "onb", "onq"),
     ("xs1p", (0.5, 10, 1), "vdda", "onq", "s1"),
     ("xs2p", (0.5, 10, 1), "s1", "gn", "gs"),
+    ("xpi", (10, 0.5, 2), "m", "enb", "b"),
 ]
 NMOS_ROW = [
     ("xno", (10, 0.6, 2), "a", "gn", "m"),
     ("xns", (2, 0.6, 1), "vss", "gs", "m"),
-    ("xni", (10, 0.6, 2), "b", "gn", "m"),
     ("xi5n", (4, 0.6, 1), "vss", "enb", "gn"),
     ("xi4n", (2, 0.6, 1), "enb", "en", "vss"),
     ("xi6n", (1, 0.6, 1), "vss", "en", "gpo"),
@@ -62,16 +63,22 @@ NMOS_ROW = [
     ("xi2n", (1, 0.6, 1), "vss", "onb", "onq"),
     ("xs1n", (1, 0.6, 1), "gs", "onq", "vss"),
     ("xs2n", (1, 0.6, 1), "vss", "gn", "gs"),
+    ("xni", (10, 0.6, 2), "m", "gn", "b"),
 ]
 RPPD = {"w": "0.5u", "l": "48u", "b": "3"}   # xdr: four 48 um strips, ~100 kohm
 CMIM = 22.0                                  # xdc: 22 x 22 um, ~0.7 pF
 
 GAP = 0.8          # between devices in a row
 PITCH = 0.84       # channel track pitch; tracks 0.44 wide
-# channel tracks from the NMOS row up; nets on one track have x spans apart
+# channel tracks from the NMOS row up; nets on one track have x spans apart. a lies two tracks
+# from m and three from gs: the shunt gate falls at ~18 V/ns at a make and pulls m ~0.15 V
+# below vss, and what either couples into a reads as conduction in the sw bench (1 % of the
+# on current, 5.7 uA at fast_hot); with a beside gs the make read 0.8 ns. b shares the
+# track of onb and s1 past their ends, and m (internal, off beside the shunt) takes the
+# long run across the driver instead of b, whose wiring every switch adds to the bus.
 TRACKS = [
-    ["gs"], ["gn"], ["a", "dlyb", "s1"], ["m", "onb"], ["b"], ["gpo", "e1", "onq"], ["en", "on"],
-    ["enb", "dr"], ["dly"],
+    ["gs"], ["onb", "s1", "b"], ["gn"], ["m"], ["enb"], ["a", "dlyb"], ["en", "dr"], ["gpo", "on"],
+    ["e1", "onq"], ["dly"],
 ]
 
 
@@ -143,11 +150,13 @@ class Channel:
         return not problems
 
 
-def place(s, table, kind, x, y, top_aligned):
-    """one device after another from x; NMOS hang from y (their top edge), PMOS stand on it"""
+def place(s, table, kind, x, y, top_aligned, at=None):
+    """one device after another from x, or at the x that at gives for its name; NMOS hang from
+    y (their top edge), PMOS stand on it"""
     placed = {}
     for name, dims, left, gate, right in table:
         w, l, ng = dims
+        x = max(x, (at or {}).get(name, x))
         dev = s.mos(kind, dims, x, y - w / ng if top_aligned else y)
         placed[name] = (dev, left, gate, right)
         x = dev.right + GAP
@@ -181,11 +190,12 @@ def draw():
     ch = Channel(s, snap(y_nt + 1.2))
     y_pb = snap(ch.top + 0.5 + 1.4)
 
-    nmos = place(s, NMOS_ROW, "nmos", x_l, y_nt, True)
     nw_devs = place(s, NW_ROW, "pmos", x_l, y_pb, False)
     nw_right = max(d.right for d, *nets in nw_devs.values())
     x_p = nw_right + 1.0 + 2.5 + 1.0
     p_devs = place(s, PMOS_ROW, "pmos", x_p, y_pb, False)
+    # the inner TG's NMOS under its PMOS, at the right end, so that b is short to its edge
+    nmos = place(s, NMOS_ROW, "nmos", x_l, y_nt, True, at={"xni": p_devs["xpi"][0].x})
     p_right = max(d.right for d, *nets in p_devs.values())
     tie_p = (snap(y_pb + max(w / ng for name, (w, l, ng), *nets in NW_ROW + PMOS_ROW) + 0.8), 0)
     tie_p = (tie_p[0], tie_p[0] + 1.0)

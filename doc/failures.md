@@ -182,10 +182,24 @@ row on another net, the two strips met unless the lower one's track lay below th
 these constraints formed cycles (b, gpo, en, m), so no order of the tracks met them (the
 script's own check reported 13 meetings before any DRC). The PMOS row now reaches its
 tracks on a short Metal1 strip to a Metal2 landing under the row and a Metal3 line down, so
-the rows' strips never meet, and nets whose spans lie apart share a track (nine tracks for
+the rows' strips never meet, and nets whose spans lie apart share a track (ten tracks for
 sixteen nets). Copies stacked at the cell's full height, ring against ring, failed the kit's
 Cnt.b1 at the corners (the two rows' contacts form one array with 0.16 um between them);
 copies now overlap by one ring row, which passes with four mirrored copies.
+
+## beryl_sw: make read at once on the extracted switch
+The first drawing ran b from the inner TG at the left across the driver to its edge (18 fF
+of wiring, which every switch on the bus adds). With the inner TG moved to the right end,
+so that m takes the long run instead (b 7.9 fF), the sw bench read t_on 0.8 ns and
+bbm_gap -0.52 ns at fast_hot (sw_bbm and shunt_before_make missed); with a's track beside
+the shunt gate's it read so at every corner. No TG conducted: at a make the shunt gate falls at
+about 18 V/ns and pulls m 0.15 V below vss, and the current that a's coupling to gs (0.24 to
+0.70 fF) and to m (2 to 3 fF) draws from the source crossed the bench's 1 % of the on
+current (5.7 uA at fast_hot), reaching 6.0 to 7.8 uA; the first drawing had 4.95 uA, the
+schematic 1.85 uA. Fix: a's track lies two tracks from m's and three from gs's, with gn, m
+and enb between (a to gs below 0.1 fF): 3.8 uA, and every sw and qinj row is met at the
+three corners on the extraction (sw_bbm 43.3 ns at fast_hot, break_dip 3.8 mV against
+4.8 mV on the schematic).
 
 ## powerseq: time step collapse on the slow vdda ramp
 With the redrawn core extracted, the slow vdda ramp stopped at slow_cold with 'timestep too
