@@ -1,10 +1,9 @@
-BerylTap power sequence: vdda 50 us after vddc, no bench current, a slow vdda ramp
+BerylTap power sequence: vdda 50 us after vddc, no bench current
 
 * case 1 (ibench = 10 uA): ok must stay low while vddc comes up and until vdda is up, then
 * the path works
 * case 2 (ibench = 0): ok must stay low with both supplies up
-* case 3 (vdda ramped in 100 us): out must follow ain0 = 1.6 V by the time ok rises, and ok
-* must rise exactly once (counted by ok_rises.py from powerseq_ramp)
+* the slow vdda ramp is okramp's
 .param tramp=1u
 vvdda vdda_s 0 pwl(0 0 50u 0 {50u + tramp} {vdd})
 rvdda vdda_s vdda 0.5
@@ -58,30 +57,5 @@ reset
 tran 20n 80u 0 100n uic
 meas tran ok_nobias max v(ok) from=55u to=80u
 echo ok_nobias_v = $&ok_nobias
-
-* slow ramp: error at the instant ok rises
-alterparam ibench = 10u
-alterparam tramp = 100u
-reset
-let tslow = 0
-* steps held to 20 ns: with 100 ns the run stopped at slow_cold with 'timestep too small'
-* at vdda near 0.68 V
-tran 20n 170u 0 20n uic
-set wr_singlescale
-wrdata powerseq_ramp v(vddc) v(pd) v(ok)
-meas tran vc2 find v(vddc) at=40u
-let thr2 = 0.5 * vc2
-meas tran tslow when v(ok)=$&thr2 rise=1 from=50u
-if tslow > 50u
-  meas tran vo_ok find v(out) at=$&tslow
-  meas tran vi_ok find v(ain0) at=$&tslow
-  let ok_err = abs(vo_ok - vi_ok) * 1000
-  let t_ramp_ok = (tslow - 50u) * 1e6
-  echo t_ramp_ok_us = $&t_ramp_ok
-  echo ok_rise_err_mv = $&ok_err
-else
-  echo powerseq: ok never rose on the slow vdda ramp
-  quit 1
-end
 .endc
 .end

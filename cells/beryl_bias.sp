@@ -32,10 +32,24 @@ xmsm nfail sense vss vss sg13_hv_nmos w=2u l=2u ng=1
 * 3.5/50 of the vbp diode's 20 uA: 1.4 uA, 70 % of the replica's 2 uA
 xmref nfail vbp vdda vdda sg13_hv_pmos w=3.5u l=1u ng=1
 * the mirror pulls nokb down only while the replica carries current at all
-xmokr nokr sense vss vss sg13_hv_nmos w=1u l=0.6u ng=1
+xmokr nokr sense nokv vss sg13_hv_nmos w=1u l=0.6u ng=1
+* and only while vdda is above the detector's trip
+xmokv nokv det vss vss sg13_hv_nmos w=1u l=0.6u ng=1
+
 * follower from vddc: with nfail high it lifts nokb in a few ns against the 0.4 uA pull-down,
 * where the 80 nA pull-up alone took ~200 ns
 xmokf vddc nfail nokb vss sg13_hv_nmos w=1u l=0.6u ng=1
+
+* vdda detector: det stays low until vdda passes the diode's vsg and xmokv's threshold
+* the long diode runs near its zero-tc current, so the trip moves little with corner: rising
+* and falling at 2.24/1.98 V at tt, 2.35/2.08 V at ss 0 C, 2.14/1.89 V at sf 105 C and
+* 2.08/1.82 V at ff 105 C, above the ~1.5 V where the buffer holds a 0.15 V input to 1 mV
+* and 0.65 V below 3.0 V
+xmdd det det vdda vdda sg13_hv_pmos w=1u l=8u ng=1
+* 1 uA sink, a 1/10 copy of xmb1, with 0.5 uA more while ok is low: ~0.25 V of hysteresis
+xmdn1 det nb vss vss sg13_hv_nmos w=1u l=2u ng=1
+xmdn2 det nb ndh vss sg13_hv_nmos w=0.5u l=2u ng=1
+xmdh ndh nokb vss vss sg13_hv_nmos w=1u l=0.6u ng=1
 
 * nokb rides up with vddc while vddc comes up with vdda off: 38 fF keeps ok at 0.20 V or less
 * at every corner, where the 80 nA pull-ups alone let it pulse to vddc for ~0.4 us; 20 fF left
@@ -55,5 +69,7 @@ xmpdo nokm pd vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1
 xmpds sense pd vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1
 * nfail to vdda in power-down: ok is held low by the follower too, and nfail never floats
 xmpdx nfail pdb vdda vdda sg13_hv_pmos w=0.5u l=0.5u ng=1
+* det to vdda in power-down: no voltage across the diodes, and the sinks are off with nb
+xmpdd det pdb vdda vdda sg13_hv_pmos w=0.5u l=0.5u ng=1
 xmpu vbp pdb vdda vdda sg13_hv_pmos w=2u l=0.5u ng=1
 .ends beryl_bias

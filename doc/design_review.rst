@@ -164,9 +164,9 @@ figures for them; taps is now read with the controller in the loop.
        ok low once it falls short; ok needs both the bench current and the replica. A copy
        of the NMOS mirror was not used: while the output slews down, the whole tail current
        leaves the mirror's side, so ok would drop at every falling step.
-     - Row ok_means_path: ``|out - ain0|`` at the instant ok rises on a 100 us vdda ramp,
-       0.31 mV at fast_hot in the CI run; with the present replica 0.27 mV at fast_hot, and ok
-       rises at vdda 2.58 V at tt (`signoff sim` powerseq, 2026-12-26).
+     - Row ok_means_path (bench okramp): the worst ``|out - ain0|`` while ok is high over a
+       100 us vdda ramp, at 0.15, 0.8 and 1.6 V (DR38); with a 1.6 V input ok rises at vdda
+       2.58 V at tt.
    * - R9
      - The crosstalk row ran with no coupling between wires, and the tap bus floated while
        tm = 0.
@@ -273,7 +273,7 @@ the entry names another run.
        vddc, so ok stays low while vddc comes up before vdda.
      - Extraction of the redrawn bias (signoff/beryl_core.toml, SIGNOFF PASS): sense to ok
        0.0054 fF (was 3.75 fF), to nokb 0.0089 fF (was 1.64 fF), to nfail 0.093 fF. Row
-       ok_rises_once (powerseq, ok rises exactly once on a 100 us vdda ramp): 1 at every
+       ok_rises_once (okramp, ok rises exactly once on a 100 us vdda ramp): 1 at every
        corner; row ok_vddc_ramp (ok's peak while vddc comes up with vdda off): 0.173, 0.202 and 0.125 V at tt, slow_cold
        and fast_hot (at most 0.36 V).
    * - DR16
@@ -392,3 +392,15 @@ the entry names another run.
      - minor
      - Later work: a test-mode xtalk case with tm = 1 on tap 3, with the drawn mux.
      - Not covered yet.
+   * - DR38
+     - ok rose at vdda 0.75 V on a slow vdda ramp with ain0 at 0.15 V (sf, 3.0 V, 105 C)
+       while out was 21 mV off its input: the replica copies the input side, which a low input
+       leaves with headroom to spare, and not the bias chain, tail or output stage.
+     - serious
+     - A vdda detector in beryl_bias (a 1/8 um PMOS diode against a 1 uA copy of the bench
+       current, 0.5 uA more while ok is low) gates a third NMOS in ok's pull-down stack; it
+       trips rising at 2.08 to 2.35 V and falling at 1.82 to 2.08 V over tt, ss, sf, fs and ff
+       at 0 and 105 C, and draws nothing from vdda in power-down.
+     - Rows ok_means_path and ok_rises_once (bench okramp) at 0.15, 0.8 and 1.6 V on the
+       extracted core: at most 0.26, 0.22 and 0.34 mV at tt, slow_cold and fast_hot, one rise
+       of ok each.

@@ -32,6 +32,10 @@ size = {
     "nfail_pu": (0.5, 0.5, 1),   # xmpdx
     "bias_pu": (2, 0.5, 1),      # xmpu
     "cnv": (5, 5),               # xcnv
+    "det_diode": (1, 8, 1),      # xmdd
+    "det_sink": (1, 2, 1),       # xmdn1
+    "det_hyst": (0.5, 2, 1),     # xmdn2
+    "det_pu": (0.5, 0.5, 1),     # xmpdd
 }
 
 layers = {
@@ -510,7 +514,7 @@ def bias():
     # Metal3 channel between the rows and the ok-sense devices; the rows reach it from the left,
     # the ok-sense row and the vddc well from the right, so nets of the left come first;
     # vss shields sense from ok's edge, and nfail runs between the quiet ncas and pd
-    order = ["vbp", "ibias", "nb", "ncas", "nfail", "pd", "nokm", "nokb", "ok", "vss", "sense"]
+    order = ["vbp", "ibias", "nb", "ncas", "nfail", "pd", "det", "nokm", "nokb", "ok", "vss", "sense"]
     channel = {net: (left_end + 0.6 + k * 1.0, left_end + 1.2 + k * 1.0) for k, net in enumerate(order)}
     right_x = channel["sense"][1] + 1.2
 
@@ -538,20 +542,27 @@ def bias():
         (size["bias_pd"], "sense", "pd", "vss"),        # xmpds
         (size["sense_mirror"], "sense", "sense", "vss"),  # xmsd
         (size["sense_mirror"], "nfail", "sense", "vss"),  # xmsm
-        (size["ok_switch"], "nokr", "sense", "vss"),    # xmokr
+        (size["ok_switch"], "nokr", "sense", "nokv"),   # xmokr
         (size["ok_diode"], "nokb", "nokm", "nokr"),     # xmokm
         (size["ok_switch"], "vddc", "nfail", "nokb"),   # xmokf
         (size["inv_n"], "ok", "nokb", "vss"),           # xminvn
+        (size["ok_switch"], "nokv", "det", "vss"),      # xmokv
+        (size["ok_switch"], "ndh", "nokb", "vss"),      # xmdh
+        (size["det_hyst"], "det", "nb", "ndh"),         # xmdn2
+        (size["det_sink"], "det", "nb", "vss"),         # xmdn1
     ]
-    y = sinks[0].y + 5.0
+    # 2 um above the ties' 5: the nfail line then clears the sink row's pd line by 0.3 um
+    y = sinks[0].y + 7.0
     high = y + max(dims[0] / dims[2] for dims, *nets in devices)
-    lines = ["nokr", "nokm", "sense", "vss", "nfail", "nokb", "ok", "vddc"]
+    lines = ["nokr", "nokm", "sense", "vss", "nfail", "nokb", "ok", "vddc", "nokv", "ndh", "det"]
     above = {net: (high + 0.5 + k * 1.0, high + 1.1 + k * 1.0) for k, net in enumerate(lines)}
-    # below on a 0.9 um pitch, so that the six lines clear the tie row under them
-    below = {net: (y - 1.3 - k * 0.9, y - 0.7 - k * 0.9) for k, net in enumerate(["nokm", "sense", "vss", "pd", "nokb", "nfail"])}
+    # below on a 0.9 um pitch, so that the eight lines clear the tie row under them; nb lowest,
+    # beneath the sink row's bands that reach past its vertical
+    gates = ["nokm", "sense", "vss", "pd", "nokb", "nfail", "det", "nb"]
+    below = {net: (y - 1.3 - k * 0.9, y - 0.7 - k * 0.9) for k, net in enumerate(gates)}
     spans, sense_right = small_row(s, "nmos", devices, right_x + 0.5, y, 1.0, above, below)
     for (side, net), (x1, x2) in spans.items():
-        if net not in ("nokr", "vddc"):
+        if net not in ("nokr", "vddc", "nokv", "ndh"):
             reach(net, *(above if side == "above" else below)[net], x1)
     reach("vss", *below["vss"], sense_right - 0.6)
     right_end = sense_right + 0.5
@@ -565,13 +576,14 @@ def bias():
     s.vias("v2", spine[0], vss_s[0], spine[1], vss_s[1])
     s.box("m3", spine[0], tie0[0], spine[1], tie2[1])
 
-    # vdda well: the vbp diode, the sense reference beside it, the ok copy and the pull-ups
+    # vdda well: the vbp diode, the sense reference beside it, the ok copy, the pull-ups, then
+    # the detector's diode and its pull-up, which reach out under the channel
     well_y = tie2[1] + 0.8
     ntap_b = (well_y + 0.8, well_y + 1.8)
-    y = ntap_b[1] + 0.8 + 5.4
+    y = ntap_b[1] + 0.8 + 6.6
     diode = s.mos("pmos", size["diode"], x0 + 0.5, y)
     vdda_p, vbp_p = bands(diode.y, diode.top, [1, 1], space=0.6)
-    vbp_g, pdb_g, nokm_g, nfail_g = ((y - 1.5 - k * 1.2, y - 0.7 - k * 1.2) for k in range(4))
+    vbp_g, pdb_g, nokm_g, nfail_g, det_g = ((y - 1.5 - k * 1.2, y - 0.7 - k * 1.2) for k in range(5))
     s.strap(diode, range(0, diode.ng + 1, 2), *vdda_p)
     s.strap(diode, range(1, diode.ng + 1, 2), *vbp_p)
     s.gate_to(diode, vbp_g)
@@ -579,16 +591,20 @@ def bias():
     copy = s.mos("pmos", size["ok_copy"], ref.right + 1.5, y)
     pullup = s.mos("pmos", size["bias_pu"], copy.right + 1.5, y)
     nfail_pu = s.mos("pmos", size["nfail_pu"], pullup.right + 1.5, y)
-    for dev, drain, gate in ((ref, nfail_g, vbp_g), (copy, nokm_g, vbp_g), (pullup, vbp_g, pdb_g), (nfail_pu, nfail_g, pdb_g)):
+    det_d = s.mos("pmos", size["det_diode"], nfail_pu.right + 1.5, y)
+    det_pu = s.mos("pmos", size["det_pu"], det_d.right + 1.5, y)
+    for dev, drain, gate in ((ref, nfail_g, vbp_g), (copy, nokm_g, vbp_g), (pullup, vbp_g, pdb_g), (nfail_pu, nfail_g, pdb_g),
+                             (det_d, det_g, det_g), (det_pu, det_g, pdb_g)):
         s.single(dev, (vdda_p[0], min(vdda_p[1], dev.top - 0.06)), drain, gate)
     ntap_t = (diode.top + 1.0, diode.top + 2.0)
-    well_r = nfail_pu.right + 1.5
+    well_r = det_pu.right + 1.5
     reach("vbp", *vbp_g, diode.x)
     reach("vbp", *vbp_p, diode.x)
     reach("nokm", *nokm_g, copy.x)
     reach("nfail", *nfail_g, ref.x)
-    s.box("m2", diode.x - 1.0, pdb_g[0], nfail_pu.right + 0.3, pdb_g[1])
-    s.box("m2", spine[0], vdda_p[0], nfail_pu.right + 0.3, vdda_p[1])
+    reach("det", *det_g, det_d.x)
+    s.box("m2", diode.x - 1.0, pdb_g[0], det_pu.right + 0.3, pdb_g[1])
+    s.box("m2", spine[0], vdda_p[0], det_pu.right + 0.3, vdda_p[1])
     s.vias("v2", spine[0], vdda_p[0], spine[1], vdda_p[1])
     for band in (ntap_b, ntap_t):
         s.tie("ntap1", x0, band[0], well_r - 0.8, band[1], left=spine[0])
@@ -655,7 +671,7 @@ def bias():
     s.box("nwell", xw - 0.6, well_y, right_w + 0.6, ntap_v[1] + 0.8)
 
     # channel verticals
-    ends = {"vbp": vbp_p[1], "nokm": nokm_g[0], "nfail": nfail_g[0], "vss": chain[-1].y - 0.95, "nokb": nokb_l[0], "ok": ok_l[0]}
+    ends = {"vbp": vbp_p[1], "nokm": nokm_g[0], "nfail": nfail_g[0], "det": det_g[0], "vss": chain[-1].y - 0.95, "nokb": nokb_l[0], "ok": ok_l[0]}
     for net, (x1, x2) in channel.items():
         if net == "sense":
             # only between its own two lines, so that the lines of ok, nokb and nfail do not cross it

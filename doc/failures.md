@@ -202,6 +202,22 @@ powerseq now measures ok's peak over the first 2 us, where vddc comes up, and ro
 ok_vddc_ramp holds it below 0.36 V (0.3 vddc): 0.173, 0.202 and 0.125 V in the CI run of
 d336160.
 
+## beryl_bias: ok high while the buffer cannot hold a low input
+On a slow vdda ramp (0 to 3.0 V in 100 us) with ain0 at 0.15 V, sf at 3.0 V and 105 C, ok
+rose at vdda 0.75 V, and out was 20.6 mV below its input at 0.8 V, 6.3 mV at 1.0 V and
+1.2 mV at 1.2 V. The replica that makes ok copies the input side, whose headroom a low input
+leaves wide open; the vbp diode with its cascode mirror, the tail and the output stage all
+starve below about 1.5 V there. Row ok_means_path drove only 1.6 V and looked only at the
+instant ok rose, so it passed. Fix: a vdda detector in beryl_bias, a 1/8 um PMOS diode against
+a 1 uA copy of the bench current (0.5 uA more while ok is low, for hysteresis), whose output
+gates a third NMOS in ok's pull-down stack. Its trip barely moves with corner because the long
+diode runs near its zero-tc current: 2.08 to 2.35 V rising and 1.82 to 2.08 V falling over
+tt, ss, sf, fs and ff at 0 and 105 C (hand runs of the bias and OTA). A first detector of two
+stacked 1/4 um diodes against 1 uA plus 2 uA never tripped, even at 3.3 V: at 3 uA the
+diodes needed 1.3 V and, with the body effect on the lower one, 1.9 V. Row ok_means_path is
+now the worst |out - ain0| while ok is high over the whole ramp, from the controller's settle
+time after each rise of ok, at 0.15, 0.8 and 1.6 V (bench okramp).
+
 ## model: bench decks and fits
 - model_follower.sp: after the operating points ran, `setplot noise1` found no plot, since the
   plot names had moved on; the noise analysis now runs first. A `save` line had also left
