@@ -43,8 +43,8 @@ xmokf vddc nfail nokb vss sg13_hv_nmos w=1u l=0.6u ng=1
 * vdda detector: det stays low until vdda passes the diode's vsg and xmokv's threshold
 * the long diode runs near its zero-tc current, so the trip moves little with corner: rising
 * and falling at 2.24/1.98 V at tt, 2.35/2.08 V at ss 0 C, 2.14/1.89 V at sf 105 C and
-* 2.08/1.82 V at ff 105 C, above the ~1.5 V where the buffer holds a 0.15 V input to 1 mV
-* and 0.65 V below 3.0 V
+* 2.08/1.82 V at ff 105 C; 0.65 V below 3.0 V, and above the vdda from which the buffer holds
+* its input to 1 mV (okramp: 1.23 V for 0.15 V at sf 105 C, 1.65 V for 0.8 V at slow_cold)
 xmdd det det vdda vdda sg13_hv_pmos w=1u l=8u ng=1
 * 1 uA sink, a 1/10 copy of xmb1, with 0.5 uA more while ok is low: ~0.25 V of hysteresis
 xmdn1 det nb vss vss sg13_hv_nmos w=1u l=2u ng=1

@@ -206,8 +206,8 @@ d336160.
 On a slow vdda ramp (0 to 3.0 V in 100 us) with ain0 at 0.15 V, sf at 3.0 V and 105 C, ok
 rose at vdda 0.75 V, and out was 20.6 mV below its input at 0.8 V, 6.3 mV at 1.0 V and
 1.2 mV at 1.2 V. The replica that makes ok copies the input side, whose headroom a low input
-leaves wide open; the vbp diode with its cascode mirror, the tail and the output stage all
-starve below about 1.5 V there. Row ok_means_path drove only 1.6 V and looked only at the
+leaves wide open; the vbp diode with its cascode mirror, the tail and the output stage starve
+first, and out holds a 0.15 V input to 1 mV there only from vdda 1.23 V up (okramp). Row ok_means_path drove only 1.6 V and looked only at the
 instant ok rose, so it passed. Fix: a vdda detector in beryl_bias, a 1/8 um PMOS diode against
 a 1 uA copy of the bench current (0.5 uA more while ok is low, for hysteresis), whose output
 gates a third NMOS in ok's pull-down stack. Its trip barely moves with corner because the long
