@@ -551,7 +551,8 @@ def bias():
         (size["det_hyst"], "det", "nb", "ndh"),         # xmdn2
         (size["det_sink"], "det", "nb", "vss"),         # xmdn1
     ]
-    # 2 um above the ties' 5: the nfail line then clears the sink row's pd line by 0.3 um
+    # 7 um above the sinks, so that eight gate lines fit below the row; nfail's line above it
+    # then clears the sink row's pd line by 0.3 um
     y = sinks[0].y + 7.0
     high = y + max(dims[0] / dims[2] for dims, *nets in devices)
     lines = ["nokr", "nokm", "sense", "vss", "nfail", "nokb", "ok", "vddc", "nokv", "ndh", "det"]
