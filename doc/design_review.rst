@@ -403,4 +403,5 @@ the entry names another run.
        at 0 and 105 C, and draws nothing from vdda in power-down.
      - Rows ok_means_path and ok_rises_once (bench okramp) at 0.15, 0.8 and 1.6 V on the
        extracted core: at most 0.26, 0.22 and 0.34 mV at tt, slow_cold and fast_hot, one rise
-       of ok each.
+       of ok each; 0.29 mV at sf 3.0 V 105 C, where ok now rises at vdda 2.15 V (okramp at
+       that crossing of review/crossings.toml).
