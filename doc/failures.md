@@ -258,6 +258,13 @@ time after each rise of ok, at 0.15, 0.8 and 1.6 V (bench okramp).
 - The first long records started the lag from rest, so the first point stepped by the lag
   (26 uV of false INL at tt); 40 samples of pre-roll settle it before the record.
 
+## shunt fault: a patch of the schematic alone on a drawn switch
+With the switch drawn and listed with its layout, the benches simulate its extraction, so the
+planted fault shunt_pullup_strong, which changed cells/beryl_sw.sp only, no longer reached the
+simulated circuit. It now changes the drawing too (layout/beryl_sw.py) and is rebuilt with
+`make layout`; on the extracted switch sw reads shunt_lag_ns 0.001 ns at tt (at least 3 ns).
+The faults' patches were also refreshed to apply without fuzz.
+
 ## output NMOS fault: a tenth of the width does not bend the output
 The planned circuit fault, the output NMOS at a tenth of its width, left the follower linear:
 model.inl_mv 0.031 mV at tt and 0.048 mV at fast_hot (transistors 0.008 and 0.015 mV), far
