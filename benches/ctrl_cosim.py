@@ -32,11 +32,12 @@ MUX = ROOT / "cells" / "beryl_mux.sp"
 TCK_NS = 20.0
 EDGE_NS = 2.0     # dac edges, 0 to vddc
 OUT_NS = 5.0      # clock to output; steps shorter than it never cut back into icarus' past
-STEP_NS = 4.0     # largest analog step
+STEP_NS = 2.0     # largest analog step
 # ngspice's default tolerance in place of the macro's reltol = 1e-4 (a control path, no uV
 # figure): on the first 300 cycles at tt each gate's worst make and break agree within
 # 0.03 ns and the run takes half the time; KLU takes a quarter off again. A largest step
-# above 4 ns stopped runs with 'timestep too small' (doc/failures.md)
+# above 4 ns stopped runs with 'timestep too small', and 4 ns stopped the extracted switch's
+# run at tt in the supply ramp; 2 ns passes at a quarter more time (doc/failures.md)
 OPTIONS = "reltol=1e-3 klu"
 START_NS = 1200.0  # comparison from here: supplies up, reset released, latches set
 # the 15 switches of beryl_mux by the decoder output that drives each; tpark is driven by tmb
@@ -57,19 +58,19 @@ PROBES = GATE_PROBES + PIN_PROBES
 OFF_V = 0.3
 
 # allowances from a command edge at the controller's pins to the gate, sized from the worst
-# delays (make_ns, break_ns) that this co-simulation printed at the three corners in the CI
-# run of commit d336160 (schematic control path, these requests, the bench then named
-# ctrl_sim; make to gn at vdda/2, break to gn at OFF_V). The make is mostly the switch's own
-# rc delay (rppd into cmim), slowest at slow_cold, worst on ch3; the break is the shifter,
+# delays (make_ns, break_ns) that this co-simulation printed at the three corners with the
+# switch extracted (`signoff sim signoff/beryl_tap.toml ctrl_cosim`, commit 065df7e with the
+# 2 ns largest step; make to gn at vdda/2, break to gn at OFF_V). The make is mostly the
+# switch's own rc delay (rppd into cmim), slowest at slow_cold; the break is the shifter,
 # decoder and gate drivers, slowest on tpark, which tmb drives straight from the tm shifter
-MEASURED_MAKE_NS = {"tt": 55.49, "slow_cold": 66.12, "fast_hot": 48.60}
-MEASURED_BREAK_NS = {"tt": 4.40, "slow_cold": 5.23, "fast_hot": 4.49}
+MEASURED_MAKE_NS = {"tt": 57.05, "slow_cold": 67.95, "fast_hot": 50.03}
+MEASURED_BREAK_NS = {"tt": 4.61, "slow_cold": 5.47, "fast_hot": 4.68}
 # 25 %: the crossing corners (doc/crossings.md) take the blocks' own delays up to 21 % past
 # the slowest of the three corners (shifter fall 5.93 against 4.89 ns, switch break 1.54
 # against 1.29 ns, switch make gap 62.1 against 58.9 ns), and a make or break twice as slow
 # as the slowest measured still fails
 MARGIN = 1.25
-MAKE_NS = math.ceil(max(MEASURED_MAKE_NS.values()) * MARGIN)           # 83 ns
+MAKE_NS = math.ceil(max(MEASURED_MAKE_NS.values()) * MARGIN)           # 85 ns
 BREAK_NS = math.ceil(max(MEASURED_BREAK_NS.values()) * MARGIN * 2) / 2  # 7.0 ns
 
 # requests: at cycle k the inputs move 5 ns after rising edge k. A request reaches the pins

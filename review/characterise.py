@@ -17,7 +17,6 @@ CORNERS = ["tt", "slow_cold", "fast_hot"]
 
 CORE = "core"
 EXTRACTED = "extracted"
-SCHEMATIC = "schematic"
 
 # bench, figure, what it is, unit, source
 FIGURES = [
@@ -65,11 +64,11 @@ FIGURES = [
     ("char_range", "out_ceiling_v", "out with the input above track_high_v, highest", "V", CORE),
     ("char_range", "ok_falls_at_v", "input at which ok falls on a rising ch0", "V", CORE),
     ("char_make", "make_dip_mv", "dip of a 5 pF node behind 3 kohm at a make into a 1 pF bus at 0 V",
-     "mV", SCHEMATIC),
+     "mV", EXTRACTED),
     ("char_make", "make_recover_1mv_ns", "make command to that node back within 1 mV", "ns",
-     SCHEMATIC),
+     EXTRACTED),
     ("char_make", "make_recover_0mv1_ns", "make command to that node back within 0.1 mV", "ns",
-     SCHEMATIC),
+     EXTRACTED),
 ]
 
 FIGURE_LINE = re.compile(r"^([A-Za-z_]\w*) = (\S+)\s*$")
@@ -134,9 +133,10 @@ def table(results, failures, command, commit, date):
     lines = ["# Characterisation", "",
              f"Figures of the datasheet that no sign-off row holds, from `{command}` on commit "
              f"{commit} ({date}): each bench of review/characterise.toml through `signoff sim` "
-             "at the three corners of the sign-off. 'extracted' is the drawn OTA and bias "
-             "alone; 'core' is the whole macro with the extracted OTA and bias and every other "
-             "block as its schematic; 'schematic' involves no drawn cell.", "",
+             "at the three corners of the sign-off. 'extracted' is one drawn part alone (the "
+             "OTA and bias, or the switch) from its extraction; 'core' is the whole macro with "
+             "the drawn cells (OTA, bias, switch) extracted and every other block as its "
+             "schematic; 'schematic' involves no drawn cell.", "",
              "| figure | " + " | ".join(CORNERS) + " | unit | source |",
              "|---|" + "---|" * len(CORNERS) + "---|---|"]
     for bench, name, words, unit, source in FIGURES:

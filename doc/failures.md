@@ -308,6 +308,11 @@ entries below that name ctrl_sim for it keep the name it had then.
   small' at node vdda near cycle 1018 at tt; with 10 ns (output delay 12 ns) it stopped at
   0.6 us in the supply ramp with KLU and at 5 us with the default solver; chgtol = 1e-13
   (step 4 ns, KLU) stopped it too. The largest step stays at 4 ns.
+- ctrl_cosim on the extracted switch: at tt the run stopped with 'timestep too small' at node
+  vdda 0.41 us into the 1 us supply ramp (largest step 4 ns, reltol 1e-3, KLU); slow_cold and
+  fast_hot ran through. A largest step of 2 ns, reltol 1e-4, or a 2 us supply ramp each ran
+  through; 2 ns costs 387 s of CPU at tt where reltol 1e-4 took over 490 s, and the 2 us ramp
+  would move the start of the comparison. The largest step is 2 ns.
 - ctrl_sim as an Icarus-only bench (DR34): signoff refused its figures, 'the command of
   bench ctrl_sim never read $SIGNOFF_NETLIST, so its figures are not this circuit's'. A
   command bench's figures count only if it reads the netlist. The bench now reads it for the
