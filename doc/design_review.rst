@@ -396,6 +396,23 @@ the entry names another run.
      - minor
      - Later work: a test-mode xtalk case with tm = 1 on tap 3, with the drawn mux.
      - Not covered yet.
+
+Fourth round
+------------
+
+A fourth round read the repaired macro (after DR14 to DR23 landed): its netlists, benches,
+records and README, a clean-clone run of .ci/run and held-out runs. Figures are from the CI
+run of commit 827a992 (README, 'Results') unless the entry names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
    * - DR34
      - CI time grows past its budget as the macro is drawn: the RTL figures came from the
        co-simulation bench, which runs at every corner, and the faults aimed at it reran it.
@@ -405,11 +422,32 @@ the entry names another run.
        controller's pins drive); the co-simulation is ctrl_cosim, at every corner, with the
        rows ctrl_gate, ctrl_touch and ctrl_gate_cycles. ctrl_wake_not_cleared is aimed at
        ctrl_bench (ctrl_sim), dec_on3_ignores_s2 at dec_truth (the dec bench).
-     - At tt (``signoff sim signoff/beryl_tap.toml BENCH --corner tt -j 2``): ctrl_sim
-       failures 0, reset_unknowns 0, 0.6 s of CPU; ctrl_cosim 0 gate-cycles, 0 ns, 1910
-       cycles, 294.8 s. Planted at tt: ctrl_wake_not_cleared gives failures = 2060 in
-       ctrl_sim; dec_on3_ignores_s2 gives dec_errors = 1 in dec (14 s). The clean-clone CI
-       time with the whole macro extracted: not measured yet.
+     - Rows ctrl_bench and ctrl_reset (ctrl_sim, once, under a second): 0 and 0; ctrl_gate,
+       ctrl_touch and ctrl_gate_cycles (ctrl_cosim, the switches extracted): 0, 0 ns and 1910
+       cycles at every corner, 389 to 408 s of CPU a corner. Faults: ctrl_wake_not_cleared
+       caught by ctrl_bench (2060 failures), dec_on3_ignores_s2 by dec_truth (1 at each
+       corner); the four faults of signoff/beryl_tap.toml took 288 s against 598 s before.
+       CI on a clean clone: 1625 s with the OTA, bias and switch extracted (README lists the
+       five slowest benches). The whole macro is not drawn yet, so the 30-minute aim with
+       everything extracted is still to be shown.
+   * - DR35
+     - The README met the reader with pins and the core layout before its results, which
+       started at line 103.
+     - minor
+     - The README opens with what the IP is and its block diagram, then the table of results
+       with the run that made it; design, pins and layout follow.
+     - README.md, 'Results'.
+   * - DR36
+     - The fourth neg_input_current record rejected the met driver first for a break 0.1 ns
+       slower (1.28 against 1.17 ns, limit 20 ns), a figure inside its limit and no cost.
+     - minor
+     - The record (doc/attempts/neg_input_current_4.md) and doc/failures.md give the reason:
+       the kit's isolbox can be neither checked by LVS nor extracted here (Magic cannot,
+       signoff's LVS refuses it, the kit's KLayout deck leaves its isolbox extractor
+       disabled), so the drawn, checked switch is kept. The datasheet states the current drawn
+       from an input 0.3 V below vss (349 nA at fast_hot).
+     - Row neg_input_current stays out of reach on signoff/pending with its best figure
+       (2.12 nA with the isolated driver; the built figure in README, 'Results').
    * - DR37
      - brownout.py and top_cosim.py opened with paragraphs of results, which go stale.
      - minor
@@ -422,10 +460,13 @@ the entry names another run.
        leaves with headroom to spare, and not the bias chain, tail or output stage.
      - serious
      - A vdda detector in beryl_bias (a 1/8 um PMOS diode against a 1 uA copy of the bench
-       current, 0.5 uA more while ok is low) gates a third NMOS in ok's pull-down stack; it
-       trips rising at 2.08 to 2.35 V and falling at 1.82 to 2.08 V over tt, ss, sf, fs and ff
-       at 0 and 105 C, and draws nothing from vdda in power-down.
+       current, 0.5 uA more while ok is low) gates a third NMOS in ok's pull-down stack, so ok
+       needs vdda above about 2.1 to 2.4 V whatever the input; it draws nothing from vdda in
+       power-down. The bias is redrawn (layout/beryl_core.py) and signed off with the OTA.
      - Rows ok_means_path and ok_rises_once (bench okramp) at 0.15, 0.8 and 1.6 V on the
        extracted core: at most 0.26, 0.22 and 0.34 mV at tt, slow_cold and fast_hot, one rise
-       of ok each; 0.29 mV at sf 3.0 V 105 C, where ok now rises at vdda 2.15 V (okramp at
-       that crossing of review/crossings.toml).
+       of ok each; with a low input ok rises at vdda 2.25, 2.36 and 2.09 V. At sf 3.0 V 105 C,
+       the failing case, 0.29 mV with ok rising at 2.15 V (okramp at that crossing of
+       review/crossings.toml, before the switch was drawn). brownout, ok_vddc_ramp,
+       ok_before_vdda and wakeup stay met; ok's rise and fall with a low input at three corners
+       are in doc/characterisation.md (char_ok).

@@ -24,85 +24,86 @@ capacitors are used; vdda is 3.0 to 3.6 V and the junction 0 to 105 C.
 ## Results
 
 The limits are the specification's (signoff/beryl_tap.limits.toml). All figures below come
-from one run, `make check` through `.ci/run` on a clean clone of commit d336160
-(2026-12-26, empty HOME): `signoff run signoff/beryl_core.toml`, verdict SIGNOFF PASS, and
-`signoff run signoff/beryl_tap.toml`, verdict SIGNOFF OPEN (61 of 62 spec items met, the one
-miss neg_input_current, out of reach and on signoff/pending). Each corner is the bench's worst
-over its channels or cases.
+from one run, `make check` through `.ci/run` on a clean clone of commit 827a992
+(2026-12-26, empty HOME): `signoff run signoff/beryl_core.toml` and `signoff run
+signoff/beryl_path.toml`, both SIGNOFF PASS, and `signoff run signoff/beryl_tap.toml`, verdict
+SIGNOFF OPEN (61 of 62 spec items met, the one miss neg_input_current, out of reach and on
+signoff/pending). Each corner is the bench's worst over its channels or cases.
 
 The source column says what was simulated. "extracted" is the drawn OTA and bias alone from
-their extracted netlists (loop, slew, offset and inl_dc benches). "core" is the whole macro
-with the extracted OTA and bias and every other block as its schematic; signoff prints such
-rows as met on the schematic, because the mux and the rest are not drawn. "schematic" rows
-involve no drawn cell. "model" rows compare the behavioural model with a core ramp; "RTL" and
-"flow" rows are the controller's.
+their extracted netlists (loop, slew, offset and inl_dc benches); "extracted switch" is the
+drawn switch alone from its extraction (sw and qinj benches). "core" is the whole macro with
+the extracted OTA, bias and switches and every other block (the mux's lines, shifters,
+decoder, divider) as its schematic; signoff prints such rows as met on the schematic, because
+those blocks are not drawn yet. "schematic" rows involve no drawn cell. "model" rows compare
+the behavioural model with a core ramp; "RTL" and "flow" rows are the controller's.
 
 | row | limit | tt | slow_cold | fast_hot | unit | source |
 |---|---|---|---|---|---|---|
 | inl | at most 2.0 | 2.8e-03 | 3.3e-03 | 5.0e-03 | mV | core |
-| offset | at most 2.5 | 0.642 (sigma, 30 samples) |  |  | mV | extracted |
+| offset | at most 2.5 | 0.590 (sigma, 30 samples) |  |  | mV | extracted |
 | settle | at most 1.5 | 0.412 | 0.465 | 0.387 | us | core |
 | pm (10 pF / 30 pF) | at least 55 | 81.9 / 67.4 | 86.3 / 72.5 | 76.0 / 60.6 | deg | extracted |
 | noise | at most 100 | 16.3 |  |  | uVrms | core |
-| idd_on | at most 260 | 145.5 |  |  | uA | core |
-| idd_pd | at most 1.0 |  |  | 0.029 | uA | core |
-| model_agree | at most 0.3 | 8.7e-04 | 2.2e-03 | 6.8e-05 | mV | model |
-| function_tt | at most 5.0 | 1.71 |  |  | mV | core, controller in the loop |
-| function | at most 5.0 | 1.71 | 1.79 | 1.88 | mV | core, controller in the loop |
-| wakeup | at most 10 | 1.29 | 1.40 | 1.15 | us | core |
+| idd_on | at most 260 | 146.7 |  |  | uA | core |
+| idd_pd | at most 1.0 |  |  | 0.0239 | uA | core |
+| model_agree | at most 0.3 | 8.1e-04 | 2.2e-03 | 3.6e-04 | mV | model |
+| function_tt | at most 5.0 | 1.72 |  |  | mV | core, controller in the loop |
+| function | at most 5.0 | 1.72 | 1.79 | 1.88 | mV | core, controller in the loop |
+| wakeup | at most 10 | 1.30 | 1.41 | 1.15 | us | core |
 | ctrl_bench | at most 0 | 0 |  |  |  | RTL |
 | ctrl_reset | at most 0 | 0 |  |  |  | RTL |
 | ctrl_route | at most 0 | 0 |  |  |  | flow |
-| ctrl_setup | at least 0 | 14.17 (slow and fast) |  |  | ns | flow |
-| ctrl_hold | at least 0 | 0.114 (slow and fast) |  |  | ns | flow |
+| ctrl_setup | at least 0 | 14.2 |  |  | ns | flow |
+| ctrl_hold | at least 0 | 0.114 |  |  | ns | flow |
 | inl_slow_stretch | at most 0.5 |  | 3.3e-03 |  | mV | core |
 | xtalk_stretch | at most -80 | -91.0 | -90.9 | -90.9 | dB | core, estimated coupling |
 | div_match | at most 0.5 | worst 0.30 of 30 samples |  |  | mV | schematic |
-| vddc_loss_idd | at most 1.0 | 7.2e-03 | 6.4e-03 | 0.029 | uA | core |
-| vdda_first_idd | at most 1.0 | 7.1e-03 | 6.4e-03 | 0.030 | uA | core |
+| vddc_loss_idd | at most 1.0 | 7.6e-03 | 6.9e-03 | 0.0239 | uA | core |
+| vdda_first_idd | at most 1.0 | 7.6e-03 | 6.9e-03 | 0.0242 | uA | core |
 | vddc_loss_off | at most 10 | 0.464 | 0.351 | 0.593 | us | core |
-| unpowered_move | at most 1.0 | 2.0e-03 | 2.0e-03 | 0.0275 | mV | core |
-| unpowered_move_open | at most 1.0 | 2.0e-03 | 2.0e-03 | 0.0275 | mV | core |
-| unpowered_current | at most 10 | 9.5e-05 | 7.8e-06 | 0.080 | nA | core |
-| neg_input_error | at most 0.1 | 2.8e-04 | 6.1e-05 | 1.7e-04 | mV | core |
-| neg_input_current | at most 10 | 4.55 | 0.305 | 349 | nA | core (out of reach) |
-| ok_before_vdda | at most 0.2 | 5.4e-06 | 2.4e-05 | 3.7e-06 | V | core |
-| ok_without_bias | at most 0.2 | -2.2e-09 | -1.1e-09 | 2.1e-07 | V | core |
+| unpowered_move | at most 1.0 | 2.5e-03 | 2.4e-03 | 0.028 | mV | core |
+| unpowered_move_open | at most 1.0 | 2.5e-03 | 2.4e-03 | 0.028 | mV | core |
+| unpowered_current | at most 10 | 9.7e-05 | 7.9e-06 | 0.0802 | nA | core |
+| neg_input_error | at most 0.1 | 2.2e-04 | 1.4e-04 | 2.8e-04 | mV | core |
+| neg_input_current | at most 10 | 4.55 | 0.306 | 348.9 | nA | core (out of reach) |
+| ok_before_vdda | at most 0.2 | 6.7e-06 | 2.9e-05 | 4.3e-06 | V | core |
+| ok_without_bias | at most 0.2 | 2.0e-08 | 2.6e-08 | 2.4e-07 | V | core |
 | late_vdda_function | at most 5.0 | 0.251 | 0.210 | 0.338 | mV | core |
-| ok_means_path | at most 5.0 | 0.189 | 0.156 | 0.266 | mV | core |
-| sw_ron | at most 3.0 | 0.891 | 1.54 | 0.800 | kohm | schematic |
-| sw_off | at most 20 | 1.17 | 1.29 | 1.17 | ns | schematic |
-| sw_bbm | at least 10 | 49.3 | 58.9 | 42.3 | ns | schematic |
-| shunt_before_make | at least 5 | 49.7 | 59.4 | 42.7 | ns | schematic |
-| shunt_after_break | at least 3 | 13.0 | 14.6 | 13.4 | ns | schematic |
-| charge_break | at most 0.1 | 0.0102 | 3.5e-03 | 0.0181 | pC | schematic |
-| charge_make | at most 2.0 | 1.62 | 1.64 | 1.60 | pC | schematic |
-| break_dip | at most 10 | 3.25 | 1.87 | 4.77 | mV | schematic |
+| ok_means_path (0.15 / 0.8 / 1.6 V in) | at most 5.0 | 0.259 / 0.256 / 0.251 | 0.219 / 0.216 / 0.211 | 0.341 / 0.342 / 0.338 | mV | core |
+| sw_ron | at most 3.0 | 0.891 | 1.53 | 0.800 | kohm | extracted switch |
+| sw_off | at most 20 | 1.32 | 1.47 | 1.31 | ns | extracted switch |
+| sw_bbm | at least 10 | 50.4 | 60.2 | 43.3 | ns | extracted switch |
+| shunt_before_make | at least 5 | 50.8 | 60.7 | 43.7 | ns | extracted switch |
+| shunt_after_break | at least 3 | 15.0 | 17.1 | 15.1 | ns | extracted switch |
+| charge_break | at most 0.1 | 4.9e-03 | -9.7e-04 | 0.0123 | pC | extracted switch |
+| charge_make | at most 2.0 | 1.64 | 1.66 | 1.62 | pC | extracted switch |
+| break_dip | at most 10 | 2.44 | 1.24 | 3.78 | mV | extracted switch |
 | ls_rise | at most 50 | 1.07 | 1.57 | 0.898 | ns | schematic |
 | ls_fall | at most 50 | 3.66 | 4.89 | 3.58 | ns | schematic |
 | dec_truth | at most 0 | 0 | 0 | 0 |  | schematic |
 | pdls_failsafe | at most 10 | 0.463 | 0.351 | 0.592 | us | schematic |
-| inl_mismatch | at most 2.0 | worst 3.4e-03 of 30 samples |  |  | mV | extracted |
+| inl_mismatch | at most 2.0 | worst 3.7e-03 of 30 samples |  |  | mV | extracted |
 | slew_up | at least 2.0 | 3.23 | 2.93 | 3.59 | V/us | extracted |
 | slew_down | at least 2.0 | 3.28 | 2.98 | 3.64 | V/us | extracted |
 | gain_low | at least 60 | 79.2 | 80.7 | 74.8 | dB | extracted |
-| taps | at most 5.0 | 0.26 | 0.22 | 0.35 | mV | core, controller in the loop |
+| taps | at most 5.0 | 0.259 | 0.220 | 0.349 | mV | core, controller in the loop |
 | ready_err | at most 5.0 | 1.77 | 1.79 | 1.98 | mV | core, controller in the loop |
 | ready_count | exactly 13 | 13 | 13 | 13 |  | core, controller in the loop |
-| ready_margin | at least 0 | 0.155 | 0.155 | 0.155 | us | core, controller in the loop |
-| ok_vddc_ramp | at most 0.36 | 0.173 | 0.202 | 0.125 | V | core |
-| ok_rises_once | exactly 1 | 1 | 1 | 1 |  | core |
-| brownout_ready_fall | at most 3 | 2.29 | 2.55 | 2.37 | tck | core, controller in the loop |
-| brownout_ready_err | at most 5.0 | 1.90 | 1.74 | 2.23 | mV | core, controller in the loop |
+| ready_margin | at least 0 | 0.154 | 0.154 | 0.154 | us | core, controller in the loop |
+| ok_vddc_ramp | at most 0.36 | 0.175 | 0.204 | 0.131 | V | core |
+| ok_rises_once (0.15 / 0.8 / 1.6 V in) | exactly 1 | 1 / 1 / 1 | 1 / 1 / 1 | 1 / 1 / 1 |  | core |
+| brownout_ready_fall | at most 3 | 2.81 | 2.97 | 2.88 | tck | core, controller in the loop |
+| brownout_ready_err | at most 5.0 | 1.87 | 1.71 | 2.20 | mV | core, controller in the loop |
 | brownout_ready_count | exactly 2 | 2 | 2 | 2 |  | core, controller in the loop |
-| brownout_ready_back | at least 0 | 4.85 | 5.07 | 4.71 | us | core, controller in the loop |
-| model_err_agree | at most 0.03 | 6.3e-03 | 5.9e-03 | 0.0119 | mV | model |
-| model_rise_agree | at most 0.3 | 0.047 | 0.071 | 0.099 | mV | model |
-| model_fall_agree | at most 0.3 | 0.039 | 0.069 | 0.077 | mV | model |
-| model_inl | at most 2.0 | 1.9e-03 | 1.0e-03 | 4.8e-03 | mV | model |
-| ctrl_gate | at most 0 | 0 | 0 | 0 |  | RTL, control path and mux schematic |
-| ctrl_touch | at most 0 | 0 | 0 | 0 | ns | RTL, control path and mux schematic |
-| ctrl_gate_cycles | at least 1900 | 1910 | 1910 | 1910 |  | RTL, control path and mux schematic |
+| brownout_ready_back | at least 0 | 4.87 | 5.09 | 4.73 | us | core, controller in the loop |
+| model_err_agree | at most 0.03 | 6.2e-03 | 5.9e-03 | 0.0119 | mV | model |
+| model_rise_agree | at most 0.3 | 0.0445 | 0.0722 | 0.0995 | mV | model |
+| model_fall_agree | at most 0.3 | 0.0396 | 0.0709 | 0.0807 | mV | model |
+| model_inl | at most 2.0 | 1.9e-03 | 1.0e-03 | 4.6e-03 | mV | model |
+| ctrl_gate | at most 0 | 0 | 0 | 0 |  | RTL, control path schematic, switches extracted |
+| ctrl_touch | at most 0 | 0 | 0 | 0 | ns | RTL, control path schematic, switches extracted |
+| ctrl_gate_cycles | at least 1900 | 1910 | 1910 | 1910 |  | RTL, control path schematic, switches extracted |
 
 The rows from ok_vddc_ramp on are the project's own: the supply sense's, the brown-out's,
 the model's and the controller's cases (doc/design_review.rst).
@@ -110,38 +111,48 @@ the model's and the controller's cases (doc/design_review.rst).
 - Not met: neg_input_current at fast_hot (349 nA against 10 nA): an off outer NMOS with its
   gate at vss conducts once its terminal is 0.3 V below vss. Its row carries out_of_reach
   with the four attempts' records (doc/attempts/), and it stays on signoff/pending.
-- Planted faults, each caught in the same run: shunt_pullup_strong by shunt_after_break,
-  output_nmos_hundredth (the output NMOS at a hundredth of its width) by model_inl (17.8 mV at
-  fast_hot), ctrl_wake_not_cleared (the wake timer not cleared by pd) by ctrl_bench,
-  dec_on3_ignores_s2 (ch3 on at code 7 too) by ctrl_gate (146 to 148 gate-cycles out of step),
-  and in signoff/beryl_core.toml pair_well_on_tail by LVS.
-- ctrl_sim compares all fifteen switch gates with the command of the controller's pins. Its
-  worst delays from the pins to a gate were make 55.5, 66.1 and 48.6 ns and break 4.40, 5.23
-  and 4.49 ns at tt, slow_cold and fast_hot; the allowances are the worst of those plus 25 %:
-  83 ns and 7.0 ns.
-- In the brown-out bench ok falls at vdda 2.41, 2.50 and 2.28 V on the way down to 2.0 V, and
-  ready falls 2.3 to 2.5 tck later.
+- Planted faults, each caught in the same run: shunt_pullup_strong (netlist and drawing) by
+  shunt_after_break (-0.017 ns at fast_hot), output_nmos_hundredth (the output NMOS at a
+  hundredth of its width) by model_inl (17.7 mV at fast_hot), ctrl_wake_not_cleared (the wake
+  timer not cleared by pd) by ctrl_bench (2060 failures), dec_on3_ignores_s2 (ch3 on at code 7
+  too) by dec_truth (1 output wrong at each corner), and in signoff/beryl_core.toml
+  pair_well_on_tail by LVS. The four faults of signoff/beryl_tap.toml took 288 s.
+- ok_means_path is the largest |out - ain0| while ok is high, from the controller's settle
+  time after ok's rise, over a 100 us ramp of vdda from 0 V, at ain0 = 0.15, 0.8 and 1.6 V. ok
+  rises at vdda 2.25, 2.36 and 2.09 V (tt, slow_cold, fast_hot) with a low input, where the
+  supply detector trips, and at 2.58, 2.65 and 2.47 V with 1.6 V in, where the replica does;
+  out holds a 0.8 V input to 1 mV from vdda 1.57, 1.65 and 1.21 V.
+- ctrl_cosim compares all fifteen switch gates with the command of the controller's pins. Its
+  worst delays from the pins to a gate were make 57.1, 68.0 and 50.0 ns and break 4.61, 5.47
+  and 4.68 ns at tt, slow_cold and fast_hot, as in the run on the extracted switch that sized
+  them; the allowances are the worst of those plus 25 %: 85 ns and 7.0 ns.
+- In the brown-out bench ok falls at vdda 2.40, 2.49 and 2.27 V on the way down to 2.0 V, and
+  ready falls 2.8 to 3.0 tck later. The row's 3 tck is the controller's two synchroniser stages
+  and its register: ready falls at the third clock edge after the edge that ok's fall misses,
+  so the figure lies between 2 and 3 tck by construction, wherever ok's fall lands between two
+  edges.
 - The output NMOS keeps 8 mV of saturation margin at 0.15 V and fast_hot, short of the 30 mV
   aimed for; the kit's Vdsat floors near 0.13 V at 105 C (doc/failures.md). The loop gain there
   is held by the row gain_low.
 - xtalk: the mux's coupling capacitance is an estimate (1 fF from each input line to vin, 3 fF
   between neighbours); the bench drives the selected channel's neighbour.
-- Printed by benches that no row judges: top prints each channel's lag term (1.68 mV at tt,
-  1.84 mV at fast_hot, over the 1.5 mV that the plan gave it), the smallest
-  break-before-make gap (51 ns at tt) and the tap bus's largest level while tm = 0 (0.31 mV
-  at tt).
+- Printed by benches that no row judges: top prints each channel's lag term (1.69 mV at tt,
+  1.85 mV at fast_hot, over the 1.5 mV that the plan gave it), the smallest
+  break-before-make gap (52.6 ns at tt, 45.8 ns at fast_hot) and the tap bus's largest level
+  while tm = 0 (0.27 mV at tt).
 - The crossing corners (doc/crossings.md, `make crossings`, 74 runs) meet every row they run;
-  they were run before the controller and the model were added, which they do not cover.
-- top runs the controller in d_cosim with its clock in bursts. It took 406, 408 and 392 s of
-  CPU at tt, slow_cold and fast_hot in this run (21,912 time points at tt), short of the 5 min
-  aim: most time points fall just after the 13 control changes, where the shifters, decoder
-  and switch drivers switch. brownout took 55, 56 and 53 s.
-- ctrl_sim co-simulates the controller with all fifteen switches over 1970 cycles: 294, 287
-  and 277 s of CPU at tt, slow_cold and fast_hot (`signoff sim ... ctrl_sim --corner C -j 1`,
-  outside CI, about 25,000 time points each), most of it in the 40 request steps. CI runs it
-  at the three corners, again at each for the fault dec_on3_ignores_s2, and once at tt for
-  ctrl_wake_not_cleared, whose row ctrl_bench is printed by the same bench.
-- The whole of CI took 1562 s on the clean clone (`ci time` printed by .ci/run).
+  they were run before the controller, the model, the drawn switch and the supply detector
+  were added, which they do not cover.
+- The five slowest benches, each at its slowest corner in this run: top 484 s of CPU
+  (slow_cold; the controller in d_cosim with its clock in bursts, 21,244 time points),
+  ctrl_cosim 408 s (tt; the controller with all fifteen switches over 1910 cycles), inl 380 s
+  (slow_cold), vddc_loss 255 s (slow_cold) and model 182 s (slow_cold). top and ctrl_cosim
+  print their CPU time (cpu_s); the other three do not, and their figure is the time from
+  their run's command file to its last output in build/signoff/beryl_tap/spec, one ngspice
+  thread each, which for top and ctrl_cosim lies within 0.5 % of the CPU time they print.
+  ctrl_sim, the controller's Icarus bench, runs once with no corner in under a second.
+- The whole of CI took 1625 s on the clean clone (`ci time` printed by .ci/run), against
+  1562 s on d336160 before the switch was drawn.
 - Long ramp records (4096 points a channel at three corners, seeded noise) are the model's:
   doc/records.md, worst INL with noise 0.079 mV at fast_hot.
 
@@ -160,6 +171,14 @@ pulls ok low within nanoseconds, so that ok falls in a vdda dip before out leave
 ok rises only while the bench current is present and the replica is biased, so it stays low
 while vdda is too low for the selected input, and it is 0 in power-down.
 
+The replica sees the input side's headroom only, which a low input leaves wide open, so ok
+also needs vdda above a detector's trip: a long PMOS diode (1/8 um, near its zero-tc current)
+against a 1 uA copy of the bench current holds a third NMOS in ok's pull-down stack off until
+vdda passes the diode's vsg and that NMOS's threshold. 0.5 uA more sink while ok is low gives
+about 0.25 V of hysteresis, and in power-down the diode is shorted and its sinks are off. The
+trip lies above the supply at which the whole buffer holds a low input and well below 3.0 V;
+its figures are under Results.
+
 ## Pins
 
 | pin | direction | level | function |
@@ -168,12 +187,14 @@ while vdda is too low for the selected input, and it is 0 in power-down.
 | tp_hi, tp_lo | in | tester | test divider ends (2.0 V and 0 V in test) |
 | out | out | 0.15-1.6 V | to the pad, 10 pF (30 pF allowed) |
 | ibias | in | 10 uA | bench current, sunk into the macro |
-| ok | out | vddc | the OTA is biased at the selected input, pd = 0; 0 in power-down |
+| ok | out | vddc | vdda is above the supply detector's trip and the OTA is biased at the selected input, pd = 0; 0 in power-down |
 | sel0..sel2, en, tm | in | vddc | channel select, enable, test mode (ch8 with tap = sel1..sel0) |
 | pd | in | vddc | power-down; the macro is also off whenever vddc is absent |
 | vdda, vddc, vss | supply | 3.0-3.6 V, 1.08-1.32 V, 0 V | |
 
-## Core layout
+## Layout
+
+### Core
 
 The OTA and its bias are drawn by layout/beryl_core.py from the kit's PCells: the input pair
 as a common centroid of eight 42/1.2 um units (ABBA over BAAB) with end dummies, the NMOS
@@ -182,33 +203,35 @@ the 62 x 62 um Miller capacitor beside the output stage. The output PMOS sits ab
 capacitor in an n-well of its own inside its own n-tap ring, and the output NMOS inside a
 closed substrate-tie ring, so that the output stage's junction and substrate currents during
 an edge into the pad return through ties of their own and not through the pair's well. The
-bias has its vddc-body PMOS in an n-well of its own. The mux, shifters, decoder and divider
-are not drawn and stay schematics with estimated wire loads and coupling.
+bias has its vddc-body PMOS in an n-well of its own. The mux's lines, shifters, decoder and
+divider are not drawn yet and stay schematics with estimated wire loads and coupling.
 
 ![the drawn OTA (left) and bias (right)](doc/beryl_core.png)
 
 | cell | size | area | extracted wiring |
 |---|---|---|---|
 | beryl_ota | 140.7 x 81.9 um | 11,523 um2 | 544 fF |
-| beryl_bias | 71.1 x 56.3 um | 4,004 um2 | 247 fF |
+| beryl_bias | 84.0 x 57.5 um | 4,832 um2 | 292 fF |
 
 Areas are those signoff prints, and the extracted wiring is the sum of the capacitors in each
 cell's extraction (the wiring only, not the 5 x 5 um capacitor on nokb), both from `signoff run
-signoff/beryl_core.toml` in the CI run of commit d336160 (SIGNOFF PASS; see Results).
+signoff/beryl_core.toml` in the CI run of commit 827a992 (SIGNOFF PASS; see Results). The
+bias grew from 4,004 um2 (d336160) with the supply detector's six devices.
 
 In the bias, the replica's current enters a diode (sense) beside the inverter that drives ok,
 the follower's gate node nfail and its output nokb. A vss line runs between sense and the
 others on Metal3 in the routing channel and on Metal2 above and below the sense devices' row,
 and the sense line on Metal3 stops at its own two Metal2 lines, so that none of ok, nokb and
-nfail crosses it. In that run's extraction (build/signoff/beryl_core/netlists/beryl_bias.spice)
-sense couples to ok by 0.0054 fF, to nokb by 0.0089 fF and to nfail by 0.093 fF, against
+nfail crosses it; the detector's node det has a vertical channel of its own. In that run's
+extraction (build/signoff/beryl_core/netlists/beryl_bias.spice) sense couples to ok by
+0.0053 fF, to nokb by 0.0089 fF, to nfail by 0.093 fF and to det by 0.0027 fF, against
 3.75 fF from ok in the extraction of the drawing before the vss shields (0653913, `signoff
 extract`); sense carries 15 fF of wiring in the two cells. nokb has a 5 x 5 um MIM capacitor
 (38 fF) to vddc beside the vddc well, with its Metal5 plate on vddc facing the circuit below,
-so that ok stays low while vddc comes up before vdda. Row ok_rises_once (powerseq) holds ok
-to exactly one rise on a 100 us vdda ramp, and row ok_vddc_ramp holds ok's peak while vddc
-comes up with vdda off to 0.3 vddc (0.202 V at worst, slow_cold; about 1.1 V without the
-capacitor), both met at every corner in the CI run of d336160.
+so that ok stays low while vddc comes up before vdda. Row ok_rises_once (okramp) holds ok
+to exactly one rise on a 100 us vdda ramp at each of three inputs, and row ok_vddc_ramp holds
+ok's peak while vddc comes up with vdda off to 0.3 vddc (0.204 V at worst, slow_cold; about
+1.1 V without the capacitor), both met at every corner in the CI run of 827a992.
 
 The extraction is capacitance only (parasitics = "c"). No wire, well or substrate resistance
 is extracted, so no bench can show coupling through the wells or the substrate. The separate
@@ -226,19 +249,49 @@ fault (tests/faults/pair_well_on_tail.patch, the pair's well tied to the common 
 caught by LVS. layout/rules.py measures the kit's LU.b and wide-metal spacing rules on the
 same GDS: no violation in either cell.
 
+### Switch
+
+layout/beryl_sw.py draws the switch on the drawing steps that the drawn cells share
+(layout/draw.py): the outer transmission gate's PMOS, the two PMOS that make its well
+max(vdda, a) and the gate driver's last stage sit in an n-well of their own on nw; the inner
+gate's PMOS and the driver's PMOS sit in the vdda well; the delay rppd and the MIM capacitor
+sit beside the driver, and a substrate-tie ring closes the cell. a is on Metal2 at the left
+edge and b at the right, vdda and vss run as Metal3 straps along the top and bottom edges, so
+that the mux can stack mirror-image copies that share one ring row. Every switch and macro
+bench simulates its extraction (its [[cell]] in signoff/beryl_tap.toml), and
+signoff/beryl_path.toml checks it alone: DRC, LVS, capacitance extraction and its
+break-before-make on the extraction.
+
+![the drawn switch](doc/beryl_sw.png)
+
+| cell | size | area | extracted wiring |
+|---|---|---|---|
+| beryl_sw | 87.9 x 34.0 um | 2,989 um2 | 154 fF |
+
+The area is the one `signoff run signoff/beryl_path.toml` prints and the wiring the sum of the
+capacitors in its extraction (build/signoff/beryl_path/netlists/beryl_sw.spice), in the CI run
+of commit 827a992 (SIGNOFF PASS: DRC, LVS with 31 devices and 5 ports, extraction, and sw_bbm
+at least 43.3 ns at fast_hot against 10 ns). b's wiring is held short (the inner gate at the
+right end), since every switch on the vin bus adds it to the bus. Copies that only touch at
+the tie ring break the kit's Cnt.b1 rule at the corners, so the mux stacks them overlapping by
+one ring row (a pitch of the cell's height less 1 um). The switch rows on the extraction
+against the schematic with its former wire estimates (d336160) at tt: sw_ron 0.891 / 0.891
+kohm, sw_off 1.32 / 1.17 ns, sw_bbm 50.4 / 49.3 ns, shunt_after_break 15.0 / 13.0 ns,
+charge_make 1.64 / 1.62 pC, break_dip 2.44 / 3.25 mV.
+
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | cells/ | one hand-written subcircuit a block; beryl_div.sp is typed out by gen_div.py |
-| layout/ | the core's layout script, its PNG script, and the own LU.b and wide-metal rule script |
+| layout/ | the core's and the switch's layout scripts on one module of shared drawing steps (draw.py), their PNG scripts, and the own LU.b and wide-metal rule script |
 | benches/ | ngspice decks, one a figure group; top.sp, inl.sp and model_ramp.sp are typed out by gen_ramps.py |
 | model/ | the behavioural model, its command bench and the long ramp records |
 | rtl/, tb/ | the controller (SystemVerilog), its self-checking bench and its reset test |
 | flow/ | the controller's run through the kit's stock OpenROAD flow |
 | tester/ | the production tester's procedure for the four tap readings |
 | sizing/ | the OTA's cost-function search and the offset split runs |
-| signoff/ | the macro's and the drawn core's configurations, the locked limits (a copy) and the pending list |
+| signoff/ | the macro's, the drawn core's and the drawn path's configurations, the locked limits (a copy) and the pending list |
 | review/ | the crossing corners' and the characterisation's configurations and runners, outside CI |
 | tests/ | short tests of the project's own measurement, model, procedure and generator code; planted faults |
 | doc/ | datasheet and its curves, design review, sizing record, crossing runs, model records, characterisation, design failures |
@@ -251,7 +304,7 @@ in $PDK_ROOT/ihp-sg13g2:
 | command | what it installs and runs | time in a clean clone, empty HOME |
 |---|---|---|
 | `make top` | build/venv from requirements.txt (every package pinned with ==: numpy, scipy, matplotlib, pytest, klayout and what they need), the divider and ramp netlists, the drawn core's GDS, then the whole path at tt with the controller in the loop | 442 s (the venv alone 19 s), on commit 3ddd36c |
-| `make check` | the same venv, netlists and GDS, then the tests, the rule script, the controller's Icarus benches and both sign-offs | 1562 s through .ci/run, on commit d336160 |
+| `make check` | the same venv, netlists and GDS, then the tests, the rule script, the controller's Icarus benches and the three sign-offs | 1625 s through .ci/run, on commit 827a992 |
 
 Programs the project calls and does not install through pip: signoff, ngspice, iverilog and
 vvp, yosys, openroad (the controller's flow, through signoff), klayout, make, patch, git and
@@ -267,9 +320,9 @@ SIGNOFF OPEN means every failure is on signoff/pending.
 
 | command | what it does |
 |---|---|
-| `make check` | the test command: the project's tests, the layout and its rule script, the controller's Icarus benches, then `signoff run` on signoff/beryl_core.toml and signoff/beryl_tap.toml |
-| `make layout` | writes build/gds/beryl_ota.gds and build/gds/beryl_bias.gds |
-| `make rules` | layout/rules.py on the drawn core |
+| `make check` | the test command: the project's tests, the layout and its rule script, the controller's Icarus benches, then `signoff run` on signoff/beryl_core.toml, signoff/beryl_path.toml and signoff/beryl_tap.toml |
+| `make layout` | writes build/gds/beryl_ota.gds, build/gds/beryl_bias.gds and build/gds/beryl_sw.gds |
+| `make rules` | layout/rules.py on the drawn core and switch |
 | `make top` | the whole path at tt with the controller in the loop, then each channel's error as a table (`CORNER=slow_cold` for another corner) |
 | `make ctrl` | the controller's self-checking bench and reset test in Icarus |
 | `make ctrl_flow` | the controller through the stock OpenROAD flow, slow and fast corners |

@@ -23,7 +23,7 @@ stays near saturation at 0.15 V and 105 C.
 | tp_hi, tp_lo | in | 0-2.1 V | test divider ends; the tester forces 2.0 V and 0 V and senses both |
 | out | out | 0.15-1.6 V | to the pad, 10 pF (30 pF allowed); high impedance in power-down |
 | ibias | in | 10 uA | bench current, sunk into the macro |
-| ok | out | vddc | the buffer is biased at the selected input; 0 in power-down |
+| ok | out | vddc | vdda is above the supply detector's trip and the buffer is biased at the selected input; 0 in power-down |
 | sel0..sel2 | in | vddc | channel select; in test mode sel1..sel0 pick the tap |
 | en | in | vddc | a channel is on; with en = 0 the buffer's input is parked at vss |
 | tm | in | vddc | test mode: the tap bus (ch8) is selected |
@@ -113,28 +113,29 @@ resets to pd = 1, en = 0. In power-down the bench current is shunted to vss insi
 every gate is pulled to the rail that turns its device off, and out is high impedance. With
 vdda off, no observed node is loaded, clamped or tied to another, because the outer switch
 devices' well and gate follow the higher of vdda and their input. vdda and vddc may come up in
-either order; ok rises only once vdda is high enough for the selected input, and stays below
-0.21 V while vddc comes up with vdda off. In a vdda dip ok falls before out leaves its input
-(at 2.28 to 2.50 V of vdda with a 1.6 V input) and ready falls within 3 tck of it; ready rises
-again once vdda is back and the wake timer has run out.
+either order; ok rises only once vdda is above a supply detector's trip and high enough for
+the selected input, and stays below 0.21 V while vddc comes up with vdda off. In a vdda dip ok
+falls before out leaves its input (at 2.27 to 2.49 V of vdda with a 1.6 V input) and ready falls
+within 3 tck of it; ready rises again once vdda is back and the wake timer has run out.
 
 ## Electrical characteristics
 
-All figures come from the CI run of commit d336160 (`make check` on a clean clone,
+All figures come from the CI run of commit 827a992 (`make check` on a clean clone,
 2026-12-26, `signoff run signoff/beryl_tap.toml`). Typical is tt (3.3 V, 27 C); min and max
 are over tt, slow_cold (ss, 3.0 V, 0 C) and fast_hot (ff, 3.6 V, 105 C). The source says what
-was simulated: extracted (the drawn OTA and bias alone, from their extracted netlists), core
-(the whole macro with the extracted OTA and bias, the mux, shifters, decoder and divider as
-schematics with estimated wire loads), schematic (no drawn cell), or model.
+was simulated: extracted (a drawn cell alone, the OTA and bias or the switch, from its
+extracted netlist), core (the whole macro with the extracted OTA, bias and switches, the mux's
+lines, shifters, decoder and divider as schematics with estimated wire loads), schematic (no
+drawn cell), or model.
 
 | parameter | condition | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
 | INL | 0.15-1.6 V, 10 pF, worst of 9 channels | 0.0028 | 0.0028 | 0.0050 | mV | core |
-| INL under mismatch | OTA follower, dc sweep, worst of 30 samples | | 0.0034 | | mV | extracted |
-| input offset | sigma of 30 mismatch samples, 0.9 V | | 0.64 | | mV | extracted |
-| gain error | ch0 | 0.0004 | 0.0006 | 0.0007 | % | model |
-| systematic offset | ch0 | -0.345 | -0.261 | -0.221 | mV | model |
-| whole-path error | 0.15-1.6 V ramp in 34 us, every channel, controller in the loop | 1.71 | 1.71 | 1.88 | mV | core |
+| INL under mismatch | OTA follower, dc sweep, worst of 30 samples | | 0.0037 | | mV | extracted |
+| input offset | sigma of 30 mismatch samples, 0.9 V | | 0.59 | | mV | extracted |
+| gain error | ch0 | 0.0005 | 0.0006 | 0.0007 | % | model |
+| systematic offset | ch0 | -0.346 | -0.261 | -0.221 | mV | model |
+| whole-path error | 0.15-1.6 V ramp in 34 us, every channel, controller in the loop | 1.72 | 1.72 | 1.88 | mV | core |
 | error while ready is high | every channel and tap reading | 1.77 | 1.77 | 1.98 | mV | core |
 | tap reading error | four taps against their ratios | 0.22 | 0.26 | 0.35 | mV | core |
 | settling, 1 V step to 1 mV | 1 kohm source, 10 pF, worst of six steps | 0.387 | 0.412 | 0.465 | us | core |
@@ -143,20 +144,20 @@ schematics with estimated wire loads), schematic (no drawn cell), or model.
 | phase margin | 30 pF | 60.6 | 67.4 | 72.5 | deg | extracted |
 | loop gain at 0.15 V | 10 Hz, 30 pF | 74.8 | 79.2 | 80.7 | dB | extracted |
 | input-referred noise | 10 Hz-1 MHz, ch0 at 0.9 V | | 16.3 | | uVrms | core |
-| supply current, enabled | 3.3 V, 27 C | | 145.5 | | uA | core |
-| supply current, power-down | 3.6 V, 105 C | | | 0.029 | uA | core |
-| wake-up | pd released to out within 1 mV | 1.15 | 1.29 | 1.40 | us | core |
+| supply current, enabled | 3.3 V, 27 C | | 146.7 | | uA | core |
+| supply current, power-down | 3.6 V, 105 C | | | 0.024 | uA | core |
+| wake-up | pd released to out within 1 mV | 1.15 | 1.30 | 1.41 | us | core |
 | crosstalk from an off channel | 1 MHz, estimated wire coupling | -91.0 | -91.0 | -90.9 | dB | core |
-| switch on-resistance | worst of 0.15, 0.9, 1.6 V | 0.80 | 0.89 | 1.53 | kohm | schematic |
-| switch break-before-make gap | turn-on less turn-off delay | 42.3 | 49.3 | 58.9 | ns | schematic |
-| charge drawn at a break | 5 pF node behind 3 kohm | 0.0035 | 0.0102 | 0.0181 | pC | schematic |
+| switch on-resistance | worst of 0.15, 0.9, 1.6 V | 0.80 | 0.89 | 1.53 | kohm | extracted |
+| switch break-before-make gap | turn-on less turn-off delay | 43.3 | 50.4 | 60.2 | ns | extracted |
+| charge drawn at a break | 5 pF node behind 3 kohm | -0.0010 | 0.0049 | 0.0123 | pC | extracted |
 | level shifter delay, rising / falling | vddc to vdda | 0.90 / 3.58 | 1.07 / 3.66 | 1.57 / 4.89 | ns | schematic |
-| shift of an unpowered observed node | vdda at 0 V, 0.9 V behind 100 kohm | 0.0020 | 0.0020 | 0.0275 | mV | core |
+| shift of an unpowered observed node | vdda at 0 V, 0.9 V behind 100 kohm | 0.0024 | 0.0025 | 0.028 | mV | core |
 | current into a -0.3 V input on an off channel | | 0.30 | 4.55 | 349 | nA | core |
-| output error at ok rising | vdda ramped in 100 us, 1.6 V input | 0.16 | 0.19 | 0.27 | mV | core |
-| ok while vddc comes up | vdda off, pd high, vddc ramped in 1 us | 0.12 | 0.17 | 0.20 | V | core |
-| ready falling after ok falls | vdda dips to 2.0 V in a reading, 1 us edges | 2.29 | 2.29 | 2.55 | tck | core |
-| error while ready is high in that dip | ain0 at 1.6 V | 1.74 | 1.90 | 2.23 | mV | core |
+| output error while ok is high | vdda ramped from 0 V in 100 us, 0.15, 0.8 and 1.6 V in, from 1.92 us after ok rises | 0.22 | 0.26 | 0.34 | mV | core |
+| ok while vddc comes up | vdda off, pd high, vddc ramped in 1 us | 0.13 | 0.18 | 0.20 | V | core |
+| ready falling after ok falls | vdda dips to 2.0 V in a reading, 1 us edges | 2.81 | 2.81 | 2.97 | tck | core |
+| error while ready is high in that dip | ain0 at 1.6 V | 1.71 | 1.87 | 2.20 | mV | core |
 | pd after vddc is lost | fail-safe shifter, to 90 % of vdda | 0.35 | 0.46 | 0.59 | us | schematic |
 | controller setup / hold slack | stock OpenROAD flow, slow and fast corners, 5 % derate, 20 ns | | 14.17 / 0.114 | | ns | flow |
 
@@ -174,34 +175,34 @@ of reach. An integrator who drives an input below vss must allow for this curren
 
 These figures hold no sign-off row; they come from `make characterise` (review/characterise.py,
 the benches of review/characterise.toml through `signoff sim` at the three corners), which
-writes doc/characterisation.md with every figure and the commit it ran on (9ecb6d8,
+writes doc/characterisation.md with every figure and the commit it ran on (827a992,
 2026-12-26).
-Source as above: core is the whole macro with the extracted OTA and bias, extracted the drawn
-OTA and bias alone, schematic no drawn cell.
+Source as above: core is the whole macro with the extracted OTA, bias and switches, extracted
+a drawn cell alone (the OTA and bias, or the switch), schematic no drawn cell.
 
 | parameter | condition | tt | slow_cold | fast_hot | unit | source |
 |---|---|---|---|---|---|---|
-| vdda current, enabled | ch0 at 0.9 V | 146 | 144 | 146 | uA | core |
-| vdda current, power-down |  | 0.00711 | 0.00636 | 0.0294 | uA | core |
+| vdda current, enabled | ch0 at 0.9 V | 147 | 146 | 148 | uA | core |
+| vdda current, power-down |  | 0.00759 | 0.00686 | 0.0239 | uA | core |
 | vddc current, enabled |  | 77.1 | 34.8 | 127 | nA | core |
-| vddc current, power-down |  | 0.0681 | 0.0612 | 0.224 | nA | core |
+| vddc current, power-down |  | 0.0693 | 0.0623 | 0.225 | nA | core |
 | ibias pin voltage | 10 uA sunk, enabled | 1.64 | 1.78 | 1.41 | V | core |
 | ibias pin voltage | 10 uA sunk, power-down | 0.00474 | 0.0048 | 0.00548 | V | core |
 | output impedance | 10 Hz, worst of out at 0.15, 0.9, 1.6 V | 1.4 | 1.22 | 1.96 | ohm | extracted |
 | output impedance | 1 MHz, same | 106 | 104 | 135 | ohm | extracted |
-| off-channel input current, each of ch0..ch7 | another channel on, input at 0.15 or 1.6 V, worst channel | 0.00486 | 0.0048 | 0.113 | nA | core |
-| input current in power-down | 0.15 or 1.6 V, worst input | 0.00486 | 0.0048 | 0.113 | nA | core |
+| off-channel input current, each of ch0..ch7 | another channel on, input at 0.15 or 1.6 V, worst channel | 0.00487 | 0.00481 | 0.0405 | nA | core |
+| input current in power-down | 0.15 or 1.6 V, worst input | 0.00487 | 0.00481 | 0.0405 | nA | core |
 | out current in power-down | out held at 0.15 or 1.6 V | 0.0614 | 0.0594 | 1.57 | nA | core |
-| pd falling to ok rising |  | 1.17 | 1.26 | 1.09 | us | core |
-| pd rising to ok falling |  | 12.2 | 14.4 | 12.7 | ns | core |
-| vdda at which ok rises / falls | ain0 at 1.6 V, vdda ramped over 100 us | 2.58 / 2.55 | 2.65 / 2.62 | 2.47 / 2.45 | V | core |
-| vdda at which ok rises / falls | ain0 at 0.15 V, same | 0.871 / 0.79 | 0.94 / 0.827 | 0.757 / 0.677 | V | core |
+| pd falling to ok rising |  | 1.19 | 1.27 | 1.12 | us | core |
+| pd rising to ok falling |  | 12.3 | 14.6 | 12.7 | ns | core |
+| vdda at which ok rises / falls | ain0 at 1.6 V, vdda ramped over 100 us | 2.58 / 2.55 | 2.65 / 2.62 | 2.47 / 2.44 | V | core |
+| vdda at which ok rises / falls | ain0 at 0.15 V, same | 2.24 / 1.97 | 2.36 / 2.06 | 2.09 / 1.82 | V | core |
 | lowest input that out follows within 5 mV | ch0 ramped from 0 V to vdda in 200 us | 0.0312 | 0.0293 | 0.0359 | V | core |
 | highest input that out follows within 5 mV | same | 2.77 | 2.38 | 3.24 | V | core |
 | out with the input below / above that range | same | 0.00168 / 2.94 | 0.00167 / 2.54 | 0.00207 / 3.44 | V | core |
 | input at which ok falls | same | 2.34 | 1.97 | 2.75 | V | core |
-| dip of a 5 pF node behind 3 kohm at a make | 1 pF bus from park at 0 V to 1.6 V | 234 | 230 | 230 | mV | schematic |
-| make command to that node back within 1 mV / 0.1 mV | same | 156 / 199 | 167 / 210 | 149 / 192 | ns | schematic |
+| dip of a 5 pF node behind 3 kohm at a make | 1 pF bus from park at 0 V to 1.6 V | 237 | 233 | 233 | mV | extracted |
+| make command to that node back within 1 mV / 0.1 mV | same | 158 / 200 | 169 / 211 | 151 / 193 | ns | extracted |
 
 Each channel's off current at 105 C (fast_hot) is the same to three digits: the eight switches
 are equal. The input currents below 10 pA at tt and slow_cold sit at the floor of the
@@ -215,18 +216,22 @@ input given, before out stops following it at every corner, so a reading taken w
 is within 5 mV on that ramp; with the input between the top of the INL range (1.6 V) and that point, the
 output follows but the 2 mV INL is not claimed.
 
-ok's vdda threshold depends on the selected input, since the replica that makes ok carries the
-input pair's headroom with a margin: with the input at 1.6 V ok falls at 2.45 to 2.62 V of
-vdda and rises about 30 mV higher, with the input at 0.15 V below 1 V. So ok falls in a vdda
-dip before out leaves its input (brown-out rows). As ok rises on a 100 us vdda ramp, out is
-within 0.25 mV of a 1.6 V input at every corner and within 3.9 mV of a 0.15 V input (fast_hot;
-0.18 mV at tt). The electrical rows hold from 3.0 V.
+ok's vdda threshold has two parts. A supply detector keeps ok low until vdda passes 2.24 V
+(2.09 to 2.36 V over the three corners) whatever the input, and lets it fall again at 1.97 V
+(1.82 to 2.06 V), about 0.25 V of hysteresis; the replica of the input side, which carries
+the input pair's headroom with a margin, sets a higher threshold for a high input: with the
+input at 1.6 V ok falls at 2.44 to 2.62 V of vdda and rises about 30 mV higher. So ok falls in
+a vdda dip before out leaves its input (brown-out rows), and on a 100 us vdda ramp from 0 V,
+from the controller's settle time after ok rises, out is within 0.35 mV of a 0.15, 0.8 or
+1.6 V input at every corner (row ok_means_path). The detector trips above the supply at which
+the buffer holds a 0.8 V input to 1 mV (1.21 to 1.65 V in okramp) and at least 0.6 V below
+3.0 V. The electrical rows hold from 3.0 V.
 
 ### Make charge
 
 A make charges the vin bus (about 1 pF with the buffer's input) from park at 0 V to the
-channel's level, and the observed node delivers that charge: 1.62 pC at tt, at most 1.64 pC at
-slow_cold (row charge_make, schematic, CI run of d336160). A 5 pF node behind 3 kohm dips by the figure above
+channel's level, and the observed node delivers that charge: 1.64 pC at tt, at most 1.66 pC at
+slow_cold (row charge_make, extracted switch, CI run of 827a992). A 5 pF node behind 3 kohm dips by the figure above
 and is back within 1 mV about 170 ns after the make command and within 0.1 mV about 210 ns
 after it (worst corner). The controller's settle timer (96 tck, 1.92 us from en rising)
 covers this wait for such a node. A node with a larger time constant needs a wait of about
@@ -238,7 +243,7 @@ buffered before the macro.
 
 The curves come from `make plots` (doc/plots.py) on commit d336160, which runs the model,
 settle and loop benches with `signoff sim` on the extracted OTA and bias, the rest of the macro
-as schematics.
+as schematics; they were not run again with the drawn switch and the supply detector.
 
 ![INL of ch0 against input at three corners](plot_inl.png)
 
@@ -281,25 +286,26 @@ model with it; no parameter is fitted to that ramp.
 |---|---|---|---|---|
 | model's INL, ch0 triangle (model.inl_mv) | 0.0010 | 0.0019 | 0.0048 | mV |
 | transistors' INL, same ramp | 0.0033 | 0.0028 | 0.0047 | mV |
-| abs(INL_model - INL_transistor) (model.inl_agree_mv) | 0.0022 | 0.0009 | 0.00007 | mV |
-| largest abs(out_model - out_transistor), rising half (model.agree_rise_mv) | 0.071 | 0.047 | 0.099 | mV |
-| largest abs(out_model - out_transistor), falling half (model.agree_fall_mv) | 0.069 | 0.039 | 0.077 | mV |
-| largest abs(e_model - e_transistor) (model.err_agree_mv) | 0.0059 | 0.0063 | 0.0119 | mV |
-| gain error | 0.0007 | 0.0006 | 0.0004 | % |
-| offset | -0.221 | -0.261 | -0.345 | mV |
-| lag time constant | 35.5 | 33.7 | 35.4 | ns |
-| ramp lag at 76.5 mV/us, model / transistors | 2.713 / 2.719 | 2.581 / 2.585 | 2.708 / 2.715 | mV |
+| abs(INL_model - INL_transistor) (model.inl_agree_mv) | 0.0022 | 0.0008 | 0.0004 | mV |
+| largest abs(out_model - out_transistor), rising half (model.agree_rise_mv) | 0.072 | 0.045 | 0.100 | mV |
+| largest abs(out_model - out_transistor), falling half (model.agree_fall_mv) | 0.071 | 0.040 | 0.081 | mV |
+| largest abs(e_model - e_transistor) (model.err_agree_mv) | 0.0059 | 0.0062 | 0.0119 | mV |
+| gain error | 0.0007 | 0.0006 | 0.0005 | % |
+| offset | -0.221 | -0.261 | -0.346 | mV |
+| lag time constant | 35.5 | 33.8 | 35.5 | ns |
+| ramp lag at 76.5 mV/us, model / transistors | 2.718 / 2.725 | 2.587 / 2.591 | 2.716 / 2.720 | mV |
 | path resistance less the source, worst of the range | 1.56 | 0.90 | 0.80 | kohm |
-| leakage through the path, worst of the range | 0.004 | 0.010 | 0.89 | nA |
+| leakage through the path, worst of the range | 0.004 | 0.005 | 0.39 | nA |
 | flicker corner | 20.4 | 18.7 | 15.6 | kHz |
 | noise 10 Hz to 1 MHz, model estimate | 15.0 | 15.8 | 19.0 | uVrms |
 
-These are the model bench's figures in the CI run of commit d336160 (`signoff run
-signoff/beryl_tap.toml`, the OTA and bias extracted, the mux schematic). The rising and
+These are the model bench's figures in the CI run of commit 827a992 (`signoff run
+signoff/beryl_tap.toml`, the OTA, bias and switches extracted, the rest of the mux
+schematic). The rising and
 falling halves of the ramp are compared point by point each on its own (rows
 model_rise_agree and model_fall_agree, at most 0.3 mV), so a lag of the wrong size cannot
 cancel between them. The model's 23 levels follow the transistors' static error within 12 uV
-at every corner, against a systematic offset of 0.22 to 0.34 mV that a model without e(v)
+at every corner, against a systematic offset of 0.22 to 0.35 mV that a model without e(v)
 would miss. The model's noise lies below the whole-macro .noise figure (16.3 uVrms at tt)
 because it holds the OTA and one switch only.
 
