@@ -54,8 +54,8 @@ the behavioural model with a core ramp; "RTL" and "flow" rows are the controller
 | ctrl_bench | at most 0 | 0 |  |  |  | RTL |
 | ctrl_reset | at most 0 | 0 |  |  |  | RTL |
 | ctrl_route | at most 0 | 0 |  |  |  | flow |
-| ctrl_setup | at least 0 | 14.2 |  |  | ns | flow |
-| ctrl_hold | at least 0 | 0.114 |  |  | ns | flow |
+| ctrl_setup | at least 0 | 14.17 (slow and fast) |  |  | ns | flow |
+| ctrl_hold | at least 0 | 0.114 (slow and fast) |  |  | ns | flow |
 | inl_slow_stretch | at most 0.5 |  | 3.3e-03 |  | mV | core |
 | xtalk_stretch | at most -80 | -91.0 | -90.9 | -90.9 | dB | core, estimated coupling |
 | div_match | at most 0.5 | worst 0.30 of 30 samples |  |  | mV | schematic |
