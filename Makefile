@@ -54,17 +54,13 @@ signoff: netlists layout
 	signoff run signoff/beryl_path.toml
 	signoff run $(CONFIG)
 
-check: test rules ctrl signoff
+check: test rules signoff
 
-# the controller's self-checking bench and reset test in Icarus
-ctrl:
-	mkdir -p build/ctrl
-	iverilog -g2012 -o build/ctrl/tb.vvp rtl/beryl_ctrl.sv tb/beryl_ctrl_tb.sv
-	vvp -n build/ctrl/tb.vvp | tee build/ctrl/tb.log
-	grep -qx 'failures = 0' build/ctrl/tb.log
-	iverilog -g2012 -o build/ctrl/reset_tb.vvp rtl/beryl_ctrl.sv tb/beryl_ctrl_reset_tb.sv
-	vvp -n build/ctrl/reset_tb.vvp | tee build/ctrl/reset_tb.log
-	grep -qx 'reset_unknowns = 0' build/ctrl/reset_tb.log
+# the controller's self-checking bench and reset test in Icarus: the bench ctrl_sim of the
+# sign-off, alone (make check runs it inside signoff run)
+ctrl: netlists
+	rm -rf build/ctrl
+	signoff sim $(CONFIG) ctrl_sim --out build/ctrl
 
 # the controller through the stock ORFS flow, slow and fast corners (about 1 min, one thread)
 ctrl_flow: netlists layout

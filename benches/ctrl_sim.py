@@ -21,6 +21,7 @@ from pathlib import Path
 
 BENCHES = Path(__file__).resolve().parent
 sys.path.insert(0, str(BENCHES))
+import guided_op  # noqa: E402
 from dcosim import RTL, BenchError, run  # noqa: E402
 
 ROOT = BENCHES.parent
@@ -44,21 +45,12 @@ def figure(text, name):
 
 
 def subckt_ports(text):
-    """{name: [ports]} of every .subckt in a SPICE netlist, continuation lines joined."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
+    """{name: [ports]} of every .subckt in a SPICE netlist; a name defined twice fails."""
     out = {}
-    for line in lines:
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt":
-            name = words[1].lower()
-            if name in out:
-                raise BenchError(f"{name} is defined twice in the netlist")
-            out[name] = [w.lower() for w in words[2:] if "=" not in w]
+    for name, ports in guided_op.subckt_ports(text.splitlines()):
+        if name in out:
+            raise BenchError(f"{name} is defined twice in the netlist")
+        out[name] = ports
     return out
 
 

@@ -47,13 +47,25 @@ def drawn_cells(config=CONFIG):
     return {cell["name"].lower() for cell in data.get("cell", []) if "layout" in cell}
 
 
-def subcircuits(lines):
-    names = set()
+def subckt_ports(lines):
+    """(name, [ports]) of every .subckt in SPICE lines, in order, continuation lines joined;
+    names and ports in lower case, parameters (name=value) left out."""
+    joined = []
     for line in lines:
-        match = re.match(r"\s*\.subckt\s+(\S+)", line, re.I)
-        if match:
-            names.add(match.group(1).lower())
-    return names
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+    found = []
+    for line in joined:
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt":
+            found.append((words[1].lower(), [w.lower() for w in words[2:] if "=" not in w]))
+    return found
+
+
+def subcircuits(lines):
+    return {name for name, _ in subckt_ports(lines)}
 
 
 def inline(path, netlist, config=CONFIG):

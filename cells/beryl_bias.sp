@@ -33,7 +33,8 @@ xmsm nfail sense vss vss sg13_hv_nmos w=2u l=2u ng=1
 xmref nfail vbp vdda vdda sg13_hv_pmos w=3.5u l=1u ng=1
 * the mirror pulls nokb down only while the replica carries current at all
 xmokr nokr sense nokv vss sg13_hv_nmos w=1u l=0.6u ng=1
-* and only while vdda is above the detector's trip
+* and only while vdda is above the detector's trip; the size of xmokr, so the stack's
+* 0.4 uA pull-down keeps its strength once det is high
 xmokv nokv det vss vss sg13_hv_nmos w=1u l=0.6u ng=1
 
 * follower from vddc: with nfail high it lifts nokb in a few ns against the 0.4 uA pull-down,
@@ -49,6 +50,7 @@ xmdd det det vdda vdda sg13_hv_pmos w=1u l=8u ng=1
 * 1 uA sink, a 1/10 copy of xmb1, with 0.5 uA more while ok is low: ~0.25 V of hysteresis
 xmdn1 det nb vss vss sg13_hv_nmos w=1u l=2u ng=1
 xmdn2 det nb ndh vss sg13_hv_nmos w=0.5u l=2u ng=1
+* switch for the extra sink, on while nokb is high (ok low); short, so it adds no drop
 xmdh ndh nokb vss vss sg13_hv_nmos w=1u l=0.6u ng=1
 
 * nokb rides up with vddc while vddc comes up with vdda off: 38 fF keeps ok at 0.20 V or less
@@ -69,7 +71,8 @@ xmpdo nokm pd vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1
 xmpds sense pd vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1
 * nfail to vdda in power-down: ok is held low by the follower too, and nfail never floats
 xmpdx nfail pdb vdda vdda sg13_hv_pmos w=0.5u l=0.5u ng=1
-* det to vdda in power-down: no voltage across the diodes, and the sinks are off with nb
+* det to vdda in power-down: no voltage across the diode, and the sinks are off with nb;
+* minimum size, as xmpdx: it only holds a node that carries no current then
 xmpdd det pdb vdda vdda sg13_hv_pmos w=0.5u l=0.5u ng=1
 xmpu vbp pdb vdda vdda sg13_hv_pmos w=2u l=0.5u ng=1
 .ends beryl_bias

@@ -49,7 +49,7 @@ xi6p gpo en nw nw sg13_hv_pmos w=4u l=0.5u         $ fast rise at a break
 * shunt gate = not (on or gn): opens at once on a make, closes after gn is low at a break
 xs1n gs onq vss vss sg13_hv_nmos w=1u l=0.6u
 xs2n gs gn vss vss sg13_hv_nmos w=1u l=0.6u
-xs1p s1 onq vdda vdda sg13_hv_pmos w=0.5u l=10u     $ weak pull-up, closes ~10 ns late
+xs1p s1 onq vdda vdda sg13_hv_pmos w=0.5u l=10u     $ weak pull-up, closes 15-17 ns late
 xs2p gs gn s1 vdda sg13_hv_pmos w=0.5u l=10u
 
 .ends beryl_sw

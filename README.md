@@ -304,7 +304,7 @@ in $PDK_ROOT/ihp-sg13g2:
 | command | what it installs and runs | time in a clean clone, empty HOME |
 |---|---|---|
 | `make top` | build/venv from requirements.txt (every package pinned with ==: numpy, scipy, matplotlib, pytest, klayout and what they need), the divider and ramp netlists, the drawn core's GDS, then the whole path at tt with the controller in the loop | 442 s (the venv alone 19 s), on commit 3ddd36c |
-| `make check` | the same venv, netlists and GDS, then the tests, the rule script, the controller's Icarus benches and the three sign-offs | 1625 s through .ci/run, on commit 827a992 |
+| `make check` | the same venv, netlists and GDS, then the tests, the rule script and the three sign-offs | 1625 s through .ci/run, on commit 827a992 (which also ran the controller's Icarus benches once outside signoff) |
 
 Programs the project calls and does not install through pip: signoff, ngspice, iverilog and
 vvp, yosys, openroad (the controller's flow, through signoff), klayout, make, patch, git and
@@ -320,11 +320,11 @@ SIGNOFF OPEN means every failure is on signoff/pending.
 
 | command | what it does |
 |---|---|
-| `make check` | the test command: the project's tests, the layout and its rule script, the controller's Icarus benches, then `signoff run` on signoff/beryl_core.toml, signoff/beryl_path.toml and signoff/beryl_tap.toml |
+| `make check` | the test command: the project's tests, the layout and its rule script, then `signoff run` on signoff/beryl_core.toml, signoff/beryl_path.toml and signoff/beryl_tap.toml |
 | `make layout` | writes build/gds/beryl_ota.gds, build/gds/beryl_bias.gds and build/gds/beryl_sw.gds |
 | `make rules` | layout/rules.py on the drawn core and switch |
 | `make top` | the whole path at tt with the controller in the loop, then each channel's error as a table (`CORNER=slow_cold` for another corner) |
-| `make ctrl` | the controller's self-checking bench and reset test in Icarus |
+| `make ctrl` | the controller's self-checking bench and reset test in Icarus (the bench ctrl_sim through `signoff sim`) |
 | `make ctrl_flow` | the controller through the stock OpenROAD flow, slow and fast corners |
 | `make records` | the model's long ramp records at three corners; writes doc/records.md |
 | `make plots` | the datasheet's curves (doc/plot_*.png) from model, settle and loop runs |
