@@ -28,7 +28,9 @@ from one run, `make check` through `.ci/run` on a clean clone of commit 827a992
 (2026-12-26, empty HOME): `signoff run signoff/beryl_core.toml` and `signoff run
 signoff/beryl_path.toml`, both SIGNOFF PASS, and `signoff run signoff/beryl_tap.toml`, verdict
 SIGNOFF OPEN (61 of 62 spec items met, the one miss neg_input_current, out of reach and on
-signoff/pending). Each corner is the bench's worst over its channels or cases.
+signoff/pending). Each corner is the bench's worst over its channels or cases. The CI run of
+commit 7c48f71, which changed only the make targets, two bench scripts' netlist reading and
+comments, printed the same figures.
 
 The source column says what was simulated. "extracted" is the drawn OTA and bias alone from
 their extracted netlists (loop, slew, offset and inl_dc benches); "extracted switch" is the
@@ -143,16 +145,18 @@ the model's and the controller's cases (doc/design_review.rst).
 - The crossing corners (doc/crossings.md, `make crossings`, 74 runs) meet every row they run;
   they were run before the controller, the model, the drawn switch and the supply detector
   were added, which they do not cover.
-- The five slowest benches, each at its slowest corner in this run: top 484 s of CPU
-  (slow_cold; the controller in d_cosim with its clock in bursts, 21,244 time points),
-  ctrl_cosim 408 s (tt; the controller with all fifteen switches over 1910 cycles), inl 380 s
-  (slow_cold), vddc_loss 255 s (slow_cold) and model 182 s (slow_cold). top and ctrl_cosim
-  print their CPU time (cpu_s); the other three do not, and their figure is the time from
-  their run's command file to its last output in build/signoff/beryl_tap/spec, one ngspice
-  thread each, which for top and ctrl_cosim lies within 0.5 % of the CPU time they print.
-  ctrl_sim, the controller's Icarus bench, runs once with no corner in under a second.
-- The whole of CI took 1625 s on the clean clone (`ci time` printed by .ci/run), against
-  1562 s on d336160 before the switch was drawn.
+- The five slowest benches, each at its slowest corner, in the CI run of 7c48f71: top 528 s of
+  CPU (slow_cold; the controller in d_cosim with its clock in bursts, 21,244 time points), inl
+  439 s (slow_cold), ctrl_cosim 385 s (tt; the controller with all fifteen switches over 1910
+  cycles), vddc_loss 270 s (slow_cold) and settle 218 s (slow_cold). top and ctrl_cosim print
+  their CPU time (cpu_s); the other three do not, and their figure is the time from their
+  run's command file to its last output in build/signoff/beryl_tap/spec, one ngspice thread
+  each, which for top and ctrl_cosim lies within 0.5 % of the CPU time they print. The same
+  benches took 484, 380, 408, 255 and 182 s in the run of 827a992: the machine's speed moves
+  them by up to a tenth. ctrl_sim, the controller's Icarus bench, runs once with no corner in
+  under a second.
+- The whole of CI took 1682 s on a clean clone of 7c48f71 and 1625 s on 827a992 (`ci time`
+  printed by .ci/run), against 1562 s on d336160 before the switch was drawn.
 - Long ramp records (4096 points a channel at three corners, seeded noise) are the model's:
   doc/records.md, worst INL with noise 0.079 mV at fast_hot.
 
@@ -304,7 +308,7 @@ in $PDK_ROOT/ihp-sg13g2:
 | command | what it installs and runs | time in a clean clone, empty HOME |
 |---|---|---|
 | `make top` | build/venv from requirements.txt (every package pinned with ==: numpy, scipy, matplotlib, pytest, klayout and what they need), the divider and ramp netlists, the drawn core's GDS, then the whole path at tt with the controller in the loop | 442 s (the venv alone 19 s), on commit 3ddd36c |
-| `make check` | the same venv, netlists and GDS, then the tests, the rule script and the three sign-offs | 1625 s through .ci/run, on commit 827a992 (which also ran the controller's Icarus benches once outside signoff) |
+| `make check` | the same venv, netlists and GDS, then the tests, the rule script and the three sign-offs | 1682 s through .ci/run, on commit 7c48f71 |
 
 Programs the project calls and does not install through pip: signoff, ngspice, iverilog and
 vvp, yosys, openroad (the controller's flow, through signoff), klayout, make, patch, git and
