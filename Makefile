@@ -32,11 +32,18 @@ netlists: venv
 	$(PYTHON) cells/gen_div.py
 	$(PYTHON) benches/gen_ramps.py
 
+# one layout script in KLayout with the kit's technology. The kit's PCell library writes
+# <module>_pre.py into the temp folder as it loads and deletes it after, so two KLayouts that
+# start together (two faults that rebuild the layout) race on one file: each run gets a temp
+# folder of its own.
+KLAYOUT_RUN = d=$$(mktemp -d) && TMPDIR=$$d KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout \
+	klayout -zz -r $(1); s=$$?; rm -rf "$$d"; exit $$s
+
 # the drawn core: build/gds/beryl_ota.gds and build/gds/beryl_bias.gds; the switch:
 # build/gds/beryl_sw.gds
 layout:
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/beryl_core.py
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/beryl_sw.py
+	$(call KLAYOUT_RUN,layout/beryl_core.py)
+	$(call KLAYOUT_RUN,layout/beryl_sw.py)
 
 # own measure of the kit's LU.b and wide-metal spacing on the drawn cells
 rules: venv layout

@@ -357,3 +357,13 @@ signoff/beryl_tap.toml. signoff reads each entry as the path of a record and fai
 ("there is no file 1: outer NMOS length ..."), so the first CI run with it was not clean. Each
 attempt now has a record file of its own, doc/attempts/neg_input_current_1.md to _4.md, which
 the row names; doc/failures.md keeps the short account.
+
+## Two layout rebuilds at once: the kit's PCell library raced on its temp file
+CI failed on the fault shunt_pullup_strong: its build (`make layout`) stopped in the kit's
+PCell library with "No such file or directory: /tmp/via_stack_code_pre.py". As KLayout starts,
+the library writes each PCell module, preprocessed, to `<temp folder>/<module>_pre.py`, loads
+it and deletes it. signoff builds the faults side by side, and two of beryl_tap's faults
+(shunt_pullup_strong and output_nmos_hundredth) rebuild the layout, so one KLayout deleted
+the file the other was loading. The Makefile now runs each layout script with a temp folder of
+its own (KLAYOUT_RUN), and beryl_core's fault builds with `make layout` too; four `make layout`
+started together all finished.
