@@ -427,7 +427,7 @@ run of commit 827a992 (README, 'Results') unless the entry names another run.
        cycles at every corner, 389 to 408 s of CPU a corner. Faults: ctrl_wake_not_cleared
        caught by ctrl_bench (2060 failures), dec_on3_ignores_s2 by dec_truth (1 at each
        corner); the four faults of signoff/beryl_tap.toml took 288 s against 598 s before.
-       CI on a clean clone: 1682 s with the OTA, bias and switch extracted (7c48f71; README
+       CI on a clean clone: 1735 s with the OTA, bias and switch extracted (57ee5dd; README
        lists the five slowest benches). The whole macro is not drawn yet, so the 30-minute aim with
        everything extracted is still to be shown.
    * - DR35

@@ -30,7 +30,8 @@ signoff/beryl_path.toml`, both SIGNOFF PASS, and `signoff run signoff/beryl_tap.
 SIGNOFF OPEN (61 of 62 spec items met, the one miss neg_input_current, out of reach and on
 signoff/pending). Each corner is the bench's worst over its channels or cases. The CI run of
 commit 7c48f71, which changed only the make targets, two bench scripts' netlist reading and
-comments, printed the same figures.
+comments, printed the same figures, and so did that of 57ee5dd, which gives each KLayout run a
+temp folder of its own (doc/failures.md).
 
 The source column says what was simulated. "extracted" is the drawn OTA and bias alone from
 their extracted netlists (loop, slew, offset and inl_dc benches); "extracted switch" is the
@@ -155,8 +156,9 @@ the model's and the controller's cases (doc/design_review.rst).
   benches took 484, 380, 408, 255 and 182 s in the run of 827a992: the machine's speed moves
   them by up to a tenth. ctrl_sim, the controller's Icarus bench, runs once with no corner in
   under a second.
-- The whole of CI took 1682 s on a clean clone of 7c48f71 and 1625 s on 827a992 (`ci time`
-  printed by .ci/run), against 1562 s on d336160 before the switch was drawn.
+- The whole of CI took 1735 s on a clean clone of 57ee5dd, 1682 s on 7c48f71 and 1625 s on
+  827a992 (`ci time` printed by .ci/run), against 1562 s on d336160 before the switch was
+  drawn; the four faults of beryl_tap took 318 s in the run of 57ee5dd.
 - Long ramp records (4096 points a channel at three corners, seeded noise) are the model's:
   doc/records.md, worst INL with noise 0.079 mV at fast_hot.
 
@@ -308,7 +310,7 @@ in $PDK_ROOT/ihp-sg13g2:
 | command | what it installs and runs | time in a clean clone, empty HOME |
 |---|---|---|
 | `make top` | build/venv from requirements.txt (every package pinned with ==: numpy, scipy, matplotlib, pytest, klayout and what they need), the divider and ramp netlists, the drawn core's GDS, then the whole path at tt with the controller in the loop | 442 s (the venv alone 19 s), on commit 3ddd36c |
-| `make check` | the same venv, netlists and GDS, then the tests, the rule script and the three sign-offs | 1682 s through .ci/run, on commit 7c48f71 |
+| `make check` | the same venv, netlists and GDS, then the tests, the rule script and the three sign-offs | 1735 s through .ci/run, on commit 57ee5dd |
 
 Programs the project calls and does not install through pip: signoff, ngspice, iverilog and
 vvp, yosys, openroad (the controller's flow, through signoff), klayout, make, patch, git and
