@@ -285,7 +285,9 @@ the entry names another run.
        changes, a request inside a break and inside the settle, and a reset while on; it fails
        if any code is never held long enough for a make. Allowances: make 83 ns and break
        7.0 ns, the worst delays measured at the three corners (make 66.1 ns on ch3 at
-       slow_cold, break 5.2 ns on the tap park) plus 25 %. It runs at every corner.
+       slow_cold, break 5.2 ns on the tap park) plus 25 %; since the switch is drawn, make
+       85 ns and break 7.0 ns from the delays on its extraction (make 67.95 ns at slow_cold,
+       break 5.47 ns). It runs at every corner.
      - Rows ctrl_gate (0 gate-cycles out of step), ctrl_touch (0 ns with two gates of one bus
        on) and ctrl_gate_cycles (at least 1900): 0, 0 ns and 1910 cycles at
        tt, slow_cold and fast_hot. Fault dec_on3_ignores_s2 (tests/faults/) failed ctrl_gate
