@@ -1,9 +1,9 @@
+* drawn in layout/beryl_mux.py; its wiring and coupling capacitance come from the extraction
+* the switch array with its lines: each switch takes its command from beryl_dec, one level up
+* in beryl_tap. tpark is the only test-mode switch here and is commanded by tmb, so tm itself
+* has no device in this cell and is no port of it.
 .subckt beryl_mux ain0 ain1 ain2 ain3 ain4 ain5 ain6 ain7 t1 t2 t3 t4 vin
-+ s0 s0b s1 s1b s2 s2b en enb tm tmb pd pdb vdda vss
-
-* decode
-xdec s0 s0b s1 s1b s2 s2b en enb tm tmb pd pdb on0 on1 on2 on3 on4 on5 on6 on7 on8
-+ tap1 tap2 tap3 tap4 park vdda vss beryl_dec
++ on0 on1 on2 on3 on4 on5 on6 on7 on8 tap1 tap2 tap3 tap4 park tmb vdda vss
 
 * input channels
 xsw0 ain0 vin on0 vdda vss beryl_sw
@@ -27,36 +27,4 @@ xpark vss vin park vdda vss beryl_sw
 
 * the tap bus is held at vss while tm = 0, else only leakage and coupling set it
 xtpark vss tapbus tmb vdda vss beryl_sw
-
-* wire estimate: vin runs past 10 switches, ~300 um of metal2
-cw_vin vin vss 60f
-* wire estimate: tap bus, ~120 um
-cw_tapbus tapbus vss 25f
-* wire estimate: coupling; metal2 lines at 1 um spacing, ~0.03 fF/um with fringe
-* each input line runs ~100 um beside its neighbour and ~30 um beside the vin bus
-cx_ain0_vin ain0 vin 1f
-cx_ain1_vin ain1 vin 1f
-cx_ain2_vin ain2 vin 1f
-cx_ain3_vin ain3 vin 1f
-cx_ain4_vin ain4 vin 1f
-cx_ain5_vin ain5 vin 1f
-cx_ain6_vin ain6 vin 1f
-cx_ain7_vin ain7 vin 1f
-cx_ain0_ain1 ain0 ain1 3f
-cx_ain1_ain2 ain1 ain2 3f
-cx_ain2_ain3 ain2 ain3 3f
-cx_ain3_ain4 ain3 ain4 3f
-cx_ain4_ain5 ain4 ain5 3f
-cx_ain5_ain6 ain5 ain6 3f
-cx_ain6_ain7 ain6 ain7 3f
-* the tap lines run the same way beside each other and the tap bus
-cx_t1_tapbus t1 tapbus 1f
-cx_t2_tapbus t2 tapbus 1f
-cx_t3_tapbus t3 tapbus 1f
-cx_t4_tapbus t4 tapbus 1f
-cx_t1_t2 t1 t2 3f
-cx_t2_t3 t2 t3 3f
-cx_t3_t4 t3 t4 3f
-cx_ain7_t1 ain7 t1 3f
-cx_tapbus_vin tapbus vin 1f
 .ends beryl_mux
