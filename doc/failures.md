@@ -367,3 +367,12 @@ it and deletes it. signoff builds the faults side by side, and two of beryl_tap'
 the file the other was loading. The Makefile now runs each layout script with a temp folder of
 its own (KLAYOUT_RUN), and beryl_core's fault builds with `make layout` too; four `make layout`
 started together all finished.
+
+## beryl_mux: mirrored switches sharing the vss ring row
+Stacked at the switch's height less 1 um, every neighbour sharing its ring row, the mux failed
+the kit's V3.a and V4.a 288 times each. The switch's Via3/Via4 row on the cmim's vss tab lies
+at y = 0.48 to 0.67 um, off the middle of its 1 um ring row, so a copy flipped about the x
+axis puts its row 0.15 um from the other copy's and the merged vias are no 0.19 um squares.
+The copies now share only the vdda ring row (no via in it); at a vss boundary the two ring
+rows stand 0.4 um apart (Activ 0.21 um, pSD 0.31 um plus its 0.03 um overhang each side) and
+the mux fills the gap with Metal2 and Metal3 joining the two straps.
