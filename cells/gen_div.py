@@ -15,6 +15,7 @@ def netlist():
         "* unit 5 x 35 um rppd, 7 sq, ~1.8 kohm: 40 units draw 27 uA from the tester at 2 V",
         "* equal units so the tap ratios hold over process; groups 3:10:9:10:8 put the taps",
         "* at 0.15, 0.65, 1.10 and 1.60 V with tp_lo = 0 V and tp_hi = 2.0 V",
+        "* the drawing adds two shorted dummy units at each end (both heads on vss), which LVS drops",
         ".subckt beryl_div tp_hi tp_lo t1 t2 t3 t4 vss",
     ]
     unit = 0

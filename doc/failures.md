@@ -367,3 +367,11 @@ it and deletes it. signoff builds the faults side by side, and two of beryl_tap'
 the file the other was loading. The Makefile now runs each layout script with a temp folder of
 its own (KLAYOUT_RUN), and beryl_core's fault builds with `make layout` too; four `make layout`
 started together all finished.
+
+## div_tap_slip: LVS refuses a divider tap moved by one unit
+The fault div_tap_slip (tap t2 after unit 12 instead of 13) was meant as a slip that only the
+simulation of the extracted divider sees, on the view that LVS does not compare resistor
+bodies. On the drawn divider signoff's LVS refuses it: netgen merges the units in series
+between two taps and compares the merged lengths (315 against 350 um for t1 to t2). div_match
+on the extracted divider still fails it (35.1 to 35.5 mV over its 30 samples, limit 0.5 mV),
+and the patch's comment names both.
