@@ -376,3 +376,11 @@ axis puts its row 0.15 um from the other copy's and the merged vias are no 0.19 
 The copies now share only the vdda ring row (no via in it); at a vss boundary the two ring
 rows stand 0.4 um apart (Activ 0.21 um, pSD 0.31 um plus its 0.03 um overhang each side) and
 the mux fills the gap with Metal2 and Metal3 joining the two straps.
+
+## div_tap_slip: LVS refuses a divider tap moved by one unit
+The fault div_tap_slip (tap t2 after unit 12 instead of 13) was meant as a slip that only the
+simulation of the extracted divider sees, on the view that LVS does not compare resistor
+bodies. On the drawn divider signoff's LVS refuses it: netgen merges the units in series
+between two taps and compares the merged lengths (315 against 350 um for t1 to t2). div_match
+on the extracted divider still fails it (35.1 to 35.5 mV over its 30 samples, limit 0.5 mV),
+and the patch's comment names both.
