@@ -40,14 +40,18 @@ KLAYOUT_RUN = d=$$(mktemp -d) && TMPDIR=$$d KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/
 	klayout -zz -r $(1); s=$$?; rm -rf "$$d"; exit $$s
 
 # the drawn core: build/gds/beryl_ota.gds and build/gds/beryl_bias.gds; the switch:
-# build/gds/beryl_sw.gds
+# build/gds/beryl_sw.gds; the mux, which places the switch's GDS, after it:
+# build/gds/beryl_mux.gds; the divider: build/gds/beryl_div.gds
 layout:
 	$(call KLAYOUT_RUN,layout/beryl_core.py)
 	$(call KLAYOUT_RUN,layout/beryl_sw.py)
+	$(call KLAYOUT_RUN,layout/beryl_mux.py)
+	$(call KLAYOUT_RUN,layout/beryl_div.py)
 
 # own measure of the kit's LU.b and wide-metal spacing on the drawn cells
 rules: venv layout
-	$(PYTHON) layout/rules.py build/gds/beryl_ota.gds build/gds/beryl_bias.gds build/gds/beryl_sw.gds
+	$(PYTHON) layout/rules.py build/gds/beryl_ota.gds build/gds/beryl_bias.gds build/gds/beryl_sw.gds \
+		build/gds/beryl_mux.gds build/gds/beryl_div.gds
 
 test: venv netlists
 	$(PYTHON) -m pytest -q tests

@@ -2,7 +2,7 @@
 """The controller co-simulated with the macro's control path and all fifteen switches.
 
 Runs rtl/beryl_ctrl.sv in d_cosim (Icarus) inside ngspice, driving the level shifters, the
-fail-safe pd shifter and beryl_mux (the decoder and its fifteen switches) from
+fail-safe pd shifter, the decoder and beryl_mux (the fifteen switches with their lines) from
 $SIGNOFF_NETLIST, with a clock and a timeline of requests that holds every channel code, every
 code in test mode, en, pd, ok and reset changes, and requests inside a break and a settle.
 Compares each switch gate with the command of the controller's pins at every time point.
@@ -45,7 +45,8 @@ SWITCHES = ([(f"on{k}", f"xsw{k}") for k in range(9)]
             + [(f"tap{j}", f"xtap{j}") for j in range(1, 5)]
             + [("park", "xpark"), ("tpark", "xtpark")])
 GATES = [name for name, _ in SWITCHES]
-GATE_PROBES = [f"v(xmux.{inst}.gn)" for _, inst in SWITCHES]
+# the drawn mux is simulated from its flat extraction, where switch xswK's gate node is xswK_gn
+GATE_PROBES = [f"v(xmux.{inst}_gn)" for _, inst in SWITCHES]
 # switches that put different sources onto one bus
 BUSES = {"vin": [f"on{k}" for k in range(9)] + ["park"],
          "tapbus": [f"tap{j}" for j in range(1, 5)] + ["tpark"]}
@@ -189,9 +190,11 @@ xpdls pd pda pdab vdda vddc 0 beryl_pdls
 cw_pda pda 0 80f
 cw_pdab pdab 0 80f
 
-* beryl_mux: the decoder and its fifteen switches
+* the decoder and beryl_mux, as beryl_tap wires them
+xdec s0 s0b s1 s1b s2 s2b ena enab tma tmab pda pdab on0 on1 on2 on3 on4 on5 on6 on7 on8
++ tap1 tap2 tap3 tap4 park vdda 0 beryl_dec
 xmux ain0 ain1 ain2 ain3 ain4 ain5 ain6 ain7 t1 t2 t3 t4 vin
-+ s0 s0b s1 s1b s2 s2b ena enab tma tmab pda pdab vdda 0 beryl_mux
++ on0 on1 on2 on3 on4 on5 on6 on7 on8 tap1 tap2 tap3 tap4 park tmab vdda 0 beryl_mux
 xdiv tp_hi 0 t1 t2 t3 t4 0 beryl_div
 vtphi tp_hi 0 2.0
 

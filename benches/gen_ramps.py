@@ -19,6 +19,16 @@ EDGE = 0.002        # us, control and input edges
 CONTROL_EDGE = 0.005  # us, the controller's outputs
 PROBES = [f"v(ain{k})" for k in range(8)] + ["v(xdut.t4)"]  # the selected input of each channel
 GATE_THRESHOLD = 0.5  # V on a switch's nmos gates, below any conduction
+# the drawn mux is simulated from its flat extraction, where switch xswK's gate node gn is
+# the net xswK_gn of beryl_mux, and the tap bus keeps its name
+
+
+def gate(inst):
+    """The probe of one switch's nmos gates inside the macro's drawn mux."""
+    return f"v(xdut.xmux.{inst}_gn)"
+
+
+TAPBUS = "v(xdut.xmux.tapbus)"
 
 # top, test mode after the ramps: each tap read with tp_hi = 2.0 V and tp_lo = 0 V
 TAP_UNITS = [3, 13, 22, 32]  # of 40 from tp_lo
@@ -329,16 +339,15 @@ def ramp_measures(segments):
 def bbm_measures(segments):
     """Gaps between one switch's gates falling and the next one's rising, park between,
     each from the request that makes the change."""
-    park = "v(xdut.xmux.xpark.gn)"
+    park = gate("xpark")
     lines = ["* break-before-make: channel off -> park on, park off -> channel on",
              "let gap = 1e6"]
     for s in segments[:9]:
         k = s.k
         start = f"{(RESET if k == 0 else s.request):.4f}u"
-        gate = f"v(xdut.xmux.xsw{k}.gn)"
-        pairs = [(f"p{k}", park, gate)]
+        pairs = [(f"p{k}", park, gate(f"xsw{k}"))]
         if k:
-            pairs.insert(0, (f"c{k}", f"v(xdut.xmux.xsw{k - 1}.gn)", park))
+            pairs.insert(0, (f"c{k}", gate(f"xsw{k - 1}"), park))
         for tag, falling, rising in pairs:
             lines += measure(f"off{tag}", f"when {falling}={GATE_THRESHOLD} fall=1 from={start}")
             lines += measure(f"on{tag}", f"when {rising}={GATE_THRESHOLD} rise=1 from={start}")
@@ -367,7 +376,7 @@ def tapbus_measure(segments):
     """The tap bus while tm = 0, from 1 us after the first make to ch8's request."""
     first_make = output_edges(segments)[1] + COSIM_DELAY / 1000  # en at power-up
     return ["* tap bus while tm = 0"] + measure(
-        "tapbus_max", f"max v(xdut.xmux.tapbus) {window(first_make + 1, segments[8].request)}"
+        "tapbus_max", f"max {TAPBUS} {window(first_make + 1, segments[8].request)}"
     ) + ["let tapbus_max_mv = tapbus_max * 1000"]
 
 
@@ -401,8 +410,8 @@ def deck(segments=None):
     out += controller()
     out += pwl("vmark", "mark 0", [(0, 0)] + [(t, 0) for t in output_marks(segments)])
     out.append("")
-    gates = [f"v(xdut.xmux.xsw{k}.gn)" for k in range(9)] + ["v(xdut.xmux.xpark.gn)"]
-    out.append(".save v(out) v(tp_hi) v(tp_lo) v(xdut.xmux.tapbus) " + " ".join(PROBES))
+    gates = [gate(f"xsw{k}") for k in range(9)] + [gate("xpark")]
+    out.append(f".save v(out) v(tp_hi) v(tp_lo) {TAPBUS} " + " ".join(PROBES))
     out.append(".save " + " ".join(TAP_PROBES[:3]) + " v(ready_s) v(ok) v(pd_s) v(en_s)")
     out.append(".save " + " ".join(gates))
     out += [".control", "set num_threads=1",

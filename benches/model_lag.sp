@@ -6,7 +6,7 @@ BerylTap model: ch0 through the mux into the OTA follower, a ramp at the inl ben
 
 xota vin out out vbp sense pd pdb vdda 0 beryl_ota
 xmux ain0 ain1 ain2 ain3 ain4 ain5 ain6 ain7 t1 t2 t3 t4 vin
-+ s0 s0b s1 s1b s2 s2b en enb tm tmb pd pdb vdda 0 beryl_mux
++ on0 on1 on2 on3 on4 on5 on6 on7 on8 tap1 tap2 tap3 tap4 park tmb vdda 0 beryl_mux
 xdiv tp_hi tp_lo t1 t2 t3 t4 0 beryl_div
 vtphi tp_hi 0 dc 2.0
 vtplo tp_lo 0 dc 0

@@ -6,10 +6,6 @@ vdda vdda 0 {vdd}
 
 .include mux_ch0.inc
 
-* power-down released
-vpd pd 0 0
-vpdb pdb 0 {vdd}
-
 * ch0 through 1 kohm, the others at their idle levels
 vain0 ain0_s 0 dc 0.9
 rain0 ain0_s ain0 1k
@@ -36,7 +32,7 @@ rtplo tp_lo_s tp_lo 50
 xdiv tp_hi tp_lo t1 t2 t3 t4 0 beryl_div
 
 xmux ain0 ain1 ain2 ain3 ain4 ain5 ain6 ain7 t1 t2 t3 t4 vin
-+ s0 s0b s1 s1b s2 s2b en enb tm tmb pd pdb vdda 0 beryl_mux
++ on0 on1 on2 on3 on4 on5 on6 on7 on8 tap1 tap2 tap3 tap4 park tmb vdda 0 beryl_mux
 
 * the ota's input draws no dc current; the probe current measures the path's resistance
 iprobe vin 0 dc 0

@@ -31,7 +31,7 @@ ven en_s 0 pwl(0 0 1u {vddc*lost} 15u {vddc*lost} 16u 0)
 vtm tm_s 0 dc 0
 vpd pd_s 0 dc 0
 
-.save i(vvdda) v(vdda) v(xdut.pda) v(xdut.xmux.on3) v(xdut.xmux.park)
+.save i(vvdda) v(vdda) v(xdut.pda) v(xdut.on3) v(xdut.park)
 .control
 set num_threads=1
 tran 2n 40u 0 5n uic
@@ -39,8 +39,8 @@ meas tran ilost avg i(vvdda) from=35u to=40u
 meas tran vsup find v(vdda) at=14u
 let thr = 0.9 * vsup
 meas tran tpd when v(xdut.pda)=$&thr rise=1 from=15u
-meas tran ton3 when v(xdut.xmux.on3)=0.1 fall=1 from=15u
-meas tran on3_end find v(xdut.xmux.on3) at=40u
+meas tran ton3 when v(xdut.on3)=0.1 fall=1 from=15u
+meas tran on3_end find v(xdut.on3) at=40u
 let idd_lost = -ilost * 1e6
 let t_pd = (tpd - 15u) * 1e6
 let t_on3 = (ton3 - 15u) * 1e6
@@ -57,7 +57,7 @@ reset
 tran 2n 40u 0 5n uic
 meas tran iramp avg i(vvdda) from=35u to=40u
 meas tran pd_end find v(xdut.pda) at=40u
-meas tran on3_ramp find v(xdut.xmux.on3) at=40u
+meas tran on3_ramp find v(xdut.on3) at=40u
 let idd_ramp = -iramp * 1e6
 echo idd_ramp_ua = $&idd_ramp
 echo pd_ramp_v = $&pd_end

@@ -17,9 +17,12 @@ Floor plan, bottom to top, all inside a closed substrate-tie ring:
 Ports: a on Metal2 at the left edge, b on Metal2 at the right edge, vdda on a Metal3 strap
 along the top edge, vss on a Metal2 and Metal3 strap along the bottom edge, on on the Metal3
 line that drops from the input inverter's PMOS gate to its track. The mux stacks mirror-image
-copies (flipped about the x axis) at a pitch of the height less 1 um, so that neighbours share
-a ring row and the strap over it (DRC-clean so; copies that only touch put the ring rows'
-contact arrays too close at the corners, Cnt.b1).
+copies (flipped about the x axis). Across the vdda edge neighbours share a ring row and the
+strap over it (pitch: the height less 1 um; copies that only touch put the ring rows' contact
+arrays too close at the corners, Cnt.b1). Across the vss edge they cannot share it: the via
+row on the cmim's vss tab lies off the middle of the ring row, and two mirrored copies put
+those vias 0.15 um apart (V3.a, V4.a), so layout/beryl_mux.py keeps those ring rows 0.4 um
+apart.
 """
 import os
 import sys

@@ -146,7 +146,7 @@ def test_a_gate_on_without_command_counts_every_cycle():
     # and 1803 ns; out of step from 1650.3 ns (cycle 82) to 1804.7 ns (cycle 89)
     record = synthetic(grid=1)
     extra = [(1650, 0), (1650 + RAMP, VDD), (1803, VDD), (1803 + RAMP, 0)]
-    probe = "v(xmux.xsw3.gn)"
+    probe = "v(xmux.xsw3_gn)"
     record[probe] = [v + level(extra, t / NS) for v, t in zip(record[probe], record["time"])]
     result = judge(record)
     assert result["gate_mismatches"] == 8
@@ -191,7 +191,7 @@ def test_spans_of_a_trace():
 
 def test_a_gate_never_moved_fails():
     record = synthetic()
-    record["v(xmux.xtap2.gn)"] = [0.0] * len(record["time"])
+    record["v(xmux.xtap2_gn)"] = [0.0] * len(record["time"])
     with pytest.raises(dcosim.BenchError, match="tap2"):
         judge(record)
 
@@ -281,7 +281,7 @@ def test_missing_or_garbled_record_fails(tmp_path):
                           + rows[6:]),
         "columns": "\n".join(rows[:3] + [rows[3].rsplit(None, 1)[0]] + rows[4:]),
         "header": "\n".join(rows[1:]),
-        "probe": "\n".join(rows).replace("v(xmux.xsw3.gn)", "v(xmux.xsw2.gn)", 1),
+        "probe": "\n".join(rows).replace("v(xmux.xsw3_gn)", "v(xmux.xsw2_gn)", 1),
         "order": "\n".join(rows[:2] + [rows[3], rows[2]] + rows[4:]),
         "empty": rows[0] + "\n",
     }
@@ -296,6 +296,11 @@ def test_missing_or_garbled_record_fails(tmp_path):
 def test_deck_inlines_the_mux_after_the_netlist(tmp_path, monkeypatch):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt beryl_sw a b on vdda vss\n.ends\n")
+    # beryl_mux drawn and missing from the netlist: refused, not simulated from its schematic
+    monkeypatch.setattr(guided_op, "drawn_cells", lambda config=None: {"beryl_mux"})
+    with pytest.raises(guided_op.RunError, match="beryl_mux"):
+        ctrl_cosim.deck(tmp_path / "header.spice", netlist, tmp_path / "c.vvp", 1.2, 1000)
+    netlist.write_text(".subckt beryl_sw a b on vdda vss\n.ends\n.subckt beryl_mux a\n.ends\n")
     text = ctrl_cosim.deck(tmp_path / "header.spice", netlist, tmp_path / "c.vvp", 1.2, 1000)
     lines = text.splitlines()
     assert lines[1:3] == [f".include {tmp_path / 'header.spice'}", f".include {netlist}"]
@@ -303,13 +308,9 @@ def test_deck_inlines_the_mux_after_the_netlist(tmp_path, monkeypatch):
     assert lines.index(".subckt beryl_mux ain0 ain1 ain2 ain3 ain4 ain5 ain6 ain7 t1 t2 t3 t4 "
                        "vin") > 2
     assert "vvdda vdda_s 0 dc {vdd} pwl(0 0 1u {vdd})" in lines
-    # beryl_mux drawn and missing from the netlist: refused, not simulated from its schematic
-    monkeypatch.setattr(guided_op, "drawn_cells", lambda config=None: {"beryl_mux"})
-    with pytest.raises(guided_op.RunError, match="beryl_mux"):
-        ctrl_cosim.deck(tmp_path / "header.spice", netlist, tmp_path / "c.vvp", 1.2, 1000)
-    netlist.write_text(".subckt beryl_mux a\n.ends\n")
-    assert ".include" in ctrl_cosim.deck(tmp_path / "header.spice", netlist,
-                                         tmp_path / "c.vvp", 1.2, 1000)
+    # the decoder, one level up, commands the mux's fifteen switches
+    assert "+ on0 on1 on2 on3 on4 on5 on6 on7 on8 tap1 tap2 tap3 tap4 park tmab vdda 0 beryl_mux" in lines
+    assert "+ tap1 tap2 tap3 tap4 park vdda 0 beryl_dec" in lines
 
 
 if __name__ == "__main__":

@@ -384,3 +384,10 @@ bodies. On the drawn divider signoff's LVS refuses it: netgen merges the units i
 between two taps and compares the merged lengths (315 against 350 um for t1 to t2). div_match
 on the extracted divider still fails it (35.1 to 35.5 mV over its 30 samples, limit 0.5 mV),
 and the patch's comment names both.
+
+## xtalk: the test-mode case solved from the channel mode's operating point
+To spare a second power-up, the test-mode case of xtalk was first tried inside the channel
+mode's deck: tm and sel1 altered, then an op from the channel mode's nodesets. At fast_hot
+gmin and source stepping failed, ngspice fell back to a transient op, and out sat at 0.019 V
+instead of tap 3's 1.10 V; the deck's own check of out refused it (exit 1). The test-mode
+case is a bench of its own, xtalk_tm, whose power-up transient starts in test mode.
