@@ -7,6 +7,10 @@ BerylTap crosstalk at 1 MHz in test mode, tap 3 on, each input driven in turn
 .include supplies.inc
 .include macro_rig.inc
 .param cpad=10p
+* from the power-up's node voltages, Newton needs more than its default 100 iterations to the
+* test-mode operating point at fast_hot; with 100 it gives up, and ngspice's fallback lands
+* out at 0.02 V (doc/failures.md)
+.options itl1=1000
 
 vain0 ain0_s 0 dc 0.20 ac 0
 vain1 ain1_s 0 dc 0.35 ac 0

@@ -391,3 +391,11 @@ mode's deck: tm and sel1 altered, then an op from the channel mode's nodesets. A
 gmin and source stepping failed, ngspice fell back to a transient op, and out sat at 0.019 V
 instead of tap 3's 1.10 V; the deck's own check of out refused it (exit 1). The test-mode
 case is a bench of its own, xtalk_tm, whose power-up transient starts in test mode.
+
+## xtalk_tm: the test-mode operating point at fast_hot
+xtalk_tm first stopped at fast_hot, on the drawn mux and on the schematic one alike: from the
+power-up's node voltages (out at 1.0995 V, tap 3) Newton gave up after its default 100
+iterations, gmin and source stepping failed, and ngspice's transient-op fallback put out at
+0.019 V, which the deck's check of out at tap 3 refused. With the iteration limit at 1000
+(.options itl1 in the deck) the same operating point converges to out = 1.0995 V; the deck
+keeps its check.
