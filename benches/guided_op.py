@@ -14,7 +14,9 @@ import sys
 import tomllib
 from pathlib import Path
 
-POWER_UP = "tran 10n 8u 7.95u uic"
+# the largest step is given, 10 ns: left out, ngspice takes (tstop - tstart) / 50, 1 ns over
+# the whole 8 us because only the last 50 ns are kept
+POWER_UP = "tran 10n 8u 7.95u 10n uic"
 CONFIG = Path(__file__).resolve().parent.parent / "signoff" / "beryl_tap.toml"
 
 

@@ -7,10 +7,12 @@ BerylTap crosstalk at 1 MHz in test mode, tap 3 on, each input driven in turn
 .include supplies.inc
 .include macro_rig.inc
 .param cpad=10p
-* from the power-up's node voltages, Newton needs more than its default 100 iterations to the
-* test-mode operating point at fast_hot; with 100 it gives up, and ngspice's fallback lands
-* out at 0.02 V (doc/failures.md)
-.options itl1=1000
+* 10 Gohm from every node to ground (1 Tohm in the macro's options): from the power-up's node
+* voltages, the test-mode operating point at fast_hot defeats Newton, gmin and source stepping
+* with 1 Tohm, and ngspice's transient fallback lands out at 0.02 V; with 10 Gohm Newton
+* converges at once. Beside the on path's 18 kohm and the off switches' 1 kohm shunts, 10 Gohm
+* to ground moves no coupling path (doc/failures.md)
+.options rshunt=1e10
 
 vain0 ain0_s 0 dc 0.20 ac 0
 vain1 ain1_s 0 dc 0.35 ac 0

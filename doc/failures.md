@@ -396,6 +396,21 @@ case is a bench of its own, xtalk_tm, whose power-up transient starts in test mo
 xtalk_tm first stopped at fast_hot, on the drawn mux and on the schematic one alike: from the
 power-up's node voltages (out at 1.0995 V, tap 3) Newton gave up after its default 100
 iterations, gmin and source stepping failed, and ngspice's transient-op fallback put out at
-0.019 V, which the deck's check of out at tap 3 refused. With the iteration limit at 1000
-(.options itl1 in the deck) the same operating point converges to out = 1.0995 V; the deck
-keeps its check.
+0.019 V, which the deck's check of out at tap 3 refused. 1000 iterations (.options itl1)
+converged from one power-up but not from another that differed by 2 mV on a few
+high-impedance nodes (the switches' e1 between two off PMOS, the decoder's stack nodes), nor
+did 5000; an optran from the nodesets landed at 0.12 V. With 10 Gohm from every node to ground
+(.options rshunt=1e10 in the deck, against the macro's 1 Tohm) Newton converges at once, to out
+= 1.0994 V. The figure is the same within 0.001 dB: -161.485 against -161.484 dB at tt and
+-160.493 against -160.492 dB at slow_cold, where 1 Tohm converges, and -161.248 dB at fast_hot
+both ways (1 Tohm from the power-up that converged). The deck keeps its check of out.
+
+## CI at 1974 s: benches started in the order of their rows, and a 1 ns power-up
+The first CI run with the drawn mux took 1974 s, past the 30-minute aim. signoff starts the
+benches eight at a time in the order of the first row that names each, and ctrl_cosim (440 s
+a corner), whose rows came last, started at 1148 s into the 1598 s of rows; beryl_tap.toml
+now lists the rows of ctrl_cosim, okramp and vddc_loss first (a list schedule of the run's own
+times gives 1340 s). guided_op's power-up transient, 8 us with only the last 50 ns kept, gave
+no largest step, so ngspice took (tstop - tstart) / 50 = 1 ns over the whole run: each
+power-up of noise, xtalk and xtalk_tm took about 150 s. With a 10 ns largest step it takes
+about 75 s, and noise and xtalk print the same figures (16.287 uVrms, -183.896 dB at tt).
