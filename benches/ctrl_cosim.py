@@ -69,7 +69,9 @@ MEASURED_BREAK_NS = {"tt": 4.61, "slow_cold": 5.47, "fast_hot": 4.68}
 # 25 %: the crossing corners (doc/crossings.md) take the blocks' own delays up to 21 % past
 # the slowest of the three corners (shifter fall 5.93 against 4.89 ns, switch break 1.54
 # against 1.29 ns, switch make gap 62.1 against 58.9 ns), and a make or break twice as slow
-# as the slowest measured still fails
+# as the slowest measured still fails. On the drawn mux (CI run of deff646) the worst were
+# make 68.97 ns and break 5.71 ns, both at slow_cold; the allowances lie 23 % above them,
+# still more than those 21 %
 MARGIN = 1.25
 MAKE_NS = math.ceil(max(MEASURED_MAKE_NS.values()) * MARGIN)           # 85 ns
 BREAK_NS = math.ceil(max(MEASURED_BREAK_NS.values()) * MARGIN * 2) / 2  # 7.0 ns

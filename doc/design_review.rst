@@ -366,18 +366,31 @@ the entry names another run.
        the first definition of a subcircuit.
      - serious
      - guided_op.inline refuses to inline a file that defines a drawn cell missing from
-       $SIGNOFF_NETLIST; every command bench that simulates the macro (noise, xtalk, top,
-       brownout, model, ctrl_cosim) lists every leaf and drawn cell, and the co-simulation
-       decks (top, brownout through dcosim.run_deck, ctrl_cosim for its supplies and
-       beryl_mux) inline their includes with it instead of a bare .include after the netlist.
-       The drawn mux and its cell list are later work.
-     - tests/test_guided_op.py and tests/test_dcosim.py: a netlist lacking a drawn cell is
-       refused. xtalk on the extracted mux: not covered yet.
+       $SIGNOFF_NETLIST; every command bench that simulates the macro (noise, xtalk, xtalk_tm,
+       top, brownout, model, ctrl_cosim) lists every leaf and the drawn mux, and the
+       co-simulation decks (top, brownout through dcosim.run_deck, ctrl_cosim for its supplies
+       and beryl_mux) inline their includes with it instead of a bare .include after the
+       netlist. beryl_mux and beryl_div are drawn and listed with their layouts in
+       signoff/beryl_tap.toml, so guided_op's refusal covers them.
+     - tests/test_guided_op.py, tests/test_dcosim.py and tests/test_ctrl_cosim.py: a netlist
+       lacking a drawn cell (beryl_mux) is refused. Rows xtalk_stretch and xtalk_tm run on the
+       extracted mux (CI run of deff646): -183.9, -183.3 and -182.6 dB, and -161.5, -160.5 and
+       -161.2 dB at tt, slow_cold and fast_hot (with the former estimated coupling xtalk read
+       -91.0 dB, 827a992).
    * - DR25
      - The mux's new ports and a flat extraction's names would break five benches.
      - serious
-     - Later work, with the drawn mux.
-     - Not covered yet.
+     - beryl_mux takes the fifteen switch commands from beryl_dec, now one level up in
+       beryl_tap; tpark's command is tmb, and tm itself, which drives no device in the mux,
+       is no port of it. benches/mux_ch0.inc drives on0 high and the other commands low, and
+       model_path.sp and model_lag.sp wire the mux by its new ports; vddc_loss probes
+       xdut.on3 and xdut.park, nets of beryl_tap; top (typed out by gen_ramps.py) and
+       ctrl_cosim probe the switch gates by the extraction's flat names (xmux.xsw0_gn and so
+       on, from signoff's match to the schematic) and the tap bus by the net labelled tapbus
+       in the drawn mux.
+     - The whole CI run on the drawn mux (deff646): function, taps, ready_*, vddc_loss_*,
+       ctrl_gate and the model rows measured, every one met (function at most 1.88 mV,
+       ctrl_gate 0 at every corner).
    * - DR26
      - The order of work could drop the gain-of-two range for the thermal diode.
      - serious
@@ -396,8 +409,16 @@ the entry names another run.
    * - DR29
      - Crosstalk in test mode, with a tap's 18 kohm source, is never tried.
      - minor
-     - Later work: a test-mode xtalk case with tm = 1 on tap 3, with the drawn mux.
-     - Not covered yet.
+     - benches/xtalk_tm.sp: tm = 1 on tap 3, whose source is the extracted divider between
+       the tester pins, each input ain0..ain7 driven in turn behind 1 kohm; the largest
+       response at out at 1 MHz is the project row xtalk_tm (at most -80 dB, the plan's
+       budget). xtalk now drives every other input and both tester pins in turn.
+       benches/mux_xtalk.sp holds both cases on the extracted mux alone (row mux_xtalk of
+       signoff/beryl_path.toml).
+     - Row xtalk_tm (CI run of deff646): -161.5, -160.5 and -161.2 dB at tt, slow_cold and
+       fast_hot, the worst aggressor ain1; row mux_xtalk: at most -162.6 dB. With the former
+       estimated coupling (3ed54df, the test-mode deck run by hand) it read -75.6, -74.9 and
+       -76.3 dB, the worst aggressor ain7, whose line the estimate put 3 fF beside t1.
 
 Fourth round
 ------------

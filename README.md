@@ -24,22 +24,20 @@ capacitors are used; vdda is 3.0 to 3.6 V and the junction 0 to 105 C.
 ## Results
 
 The limits are the specification's (signoff/beryl_tap.limits.toml). All figures below come
-from one run, `make check` through `.ci/run` on a clean clone of commit 827a992
+from one run, `make check` through `.ci/run` on a clean clone of commit deff646
 (2026-12-26, empty HOME): `signoff run signoff/beryl_core.toml` and `signoff run
 signoff/beryl_path.toml`, both SIGNOFF PASS, and `signoff run signoff/beryl_tap.toml`, verdict
-SIGNOFF OPEN (61 of 62 spec items met, the one miss neg_input_current, out of reach and on
-signoff/pending). Each corner is the bench's worst over its channels or cases. The CI run of
-commit 7c48f71, which changed only the make targets, two bench scripts' netlist reading and
-comments, printed the same figures, and so did that of 57ee5dd, which gives each KLayout run a
-temp folder of its own (doc/failures.md).
+SIGNOFF OPEN (62 of 63 spec items met, the one miss neg_input_current, out of reach and on
+signoff/pending). Each corner is the bench's worst over its channels or cases. FINAL_RUN
 
 The source column says what was simulated. "extracted" is the drawn OTA and bias alone from
 their extracted netlists (loop, slew, offset and inl_dc benches); "extracted switch" is the
-drawn switch alone from its extraction (sw and qinj benches). "core" is the whole macro with
-the extracted OTA, bias and switches and every other block (the mux's lines, shifters,
-decoder, divider) as its schematic; signoff prints such rows as met on the schematic, because
-those blocks are not drawn yet. "schematic" rows involve no drawn cell. "model" rows compare
-the behavioural model with a core ramp; "RTL" and "flow" rows are the controller's.
+drawn switch alone from its extraction (sw and qinj benches); "extracted divider" is the drawn
+divider alone. "core" is the whole macro with the extracted OTA, bias, mux (its fifteen
+switches and their lines) and divider, and the shifters and decoder as their schematics;
+signoff prints such rows as met on the schematic, because those blocks are not drawn yet.
+"schematic" rows involve no drawn cell. "model" rows compare the behavioural model with a core
+ramp; "RTL" and "flow" rows are the controller's.
 
 | row | limit | tt | slow_cold | fast_hot | unit | source |
 |---|---|---|---|---|---|---|
@@ -50,7 +48,7 @@ the behavioural model with a core ramp; "RTL" and "flow" rows are the controller
 | noise | at most 100 | 16.3 |  |  | uVrms | core |
 | idd_on | at most 260 | 146.7 |  |  | uA | core |
 | idd_pd | at most 1.0 |  |  | 0.0239 | uA | core |
-| model_agree | at most 0.3 | 8.1e-04 | 2.2e-03 | 3.6e-04 | mV | model |
+| model_agree | at most 0.3 | 9.6e-04 | 2.2e-03 | 3.2e-04 | mV | model |
 | function_tt | at most 5.0 | 1.72 |  |  | mV | core, controller in the loop |
 | function | at most 5.0 | 1.72 | 1.79 | 1.88 | mV | core, controller in the loop |
 | wakeup | at most 10 | 1.30 | 1.41 | 1.15 | us | core |
@@ -60,16 +58,17 @@ the behavioural model with a core ramp; "RTL" and "flow" rows are the controller
 | ctrl_setup | at least 0 | 14.17 (slow and fast) |  |  | ns | flow |
 | ctrl_hold | at least 0 | 0.114 (slow and fast) |  |  | ns | flow |
 | inl_slow_stretch | at most 0.5 |  | 3.3e-03 |  | mV | core |
-| xtalk_stretch | at most -80 | -91.0 | -90.9 | -90.9 | dB | core, estimated coupling |
-| div_match | at most 0.5 | worst 0.30 of 30 samples |  |  | mV | schematic |
-| vddc_loss_idd | at most 1.0 | 7.6e-03 | 6.9e-03 | 0.0239 | uA | core |
-| vdda_first_idd | at most 1.0 | 7.6e-03 | 6.9e-03 | 0.0242 | uA | core |
+| xtalk_stretch | at most -80 | -183.9 | -183.3 | -182.6 | dB | core |
+| xtalk_tm | at most -80 | -161.5 | -160.5 | -161.2 | dB | core |
+| div_match | at most 0.5 | worst 0.20 of 30 samples |  |  | mV | extracted divider |
+| vddc_loss_idd | at most 1.0 | 7.6e-03 | 6.9e-03 | 0.0240 | uA | core |
+| vdda_first_idd | at most 1.0 | 7.6e-03 | 6.9e-03 | 0.0243 | uA | core |
 | vddc_loss_off | at most 10 | 0.464 | 0.351 | 0.593 | us | core |
 | unpowered_move | at most 1.0 | 2.5e-03 | 2.4e-03 | 0.028 | mV | core |
 | unpowered_move_open | at most 1.0 | 2.5e-03 | 2.4e-03 | 0.028 | mV | core |
 | unpowered_current | at most 10 | 9.7e-05 | 7.9e-06 | 0.0802 | nA | core |
-| neg_input_error | at most 0.1 | 2.2e-04 | 1.4e-04 | 2.8e-04 | mV | core |
-| neg_input_current | at most 10 | 4.55 | 0.306 | 348.9 | nA | core (out of reach) |
+| neg_input_error | at most 0.1 | 1.6e-04 | 1.1e-04 | 5.3e-05 | mV | core |
+| neg_input_current | at most 10 | 4.47 | 0.227 | 348.8 | nA | core (out of reach) |
 | ok_before_vdda | at most 0.2 | 6.7e-06 | 2.9e-05 | 4.3e-06 | V | core |
 | ok_without_bias | at most 0.2 | 2.0e-08 | 2.6e-08 | 2.4e-07 | V | core |
 | late_vdda_function | at most 5.0 | 0.251 | 0.210 | 0.338 | mV | core |
@@ -96,20 +95,21 @@ the behavioural model with a core ramp; "RTL" and "flow" rows are the controller
 | ready_margin | at least 0 | 0.154 | 0.154 | 0.154 | us | core, controller in the loop |
 | ok_vddc_ramp | at most 0.36 | 0.175 | 0.204 | 0.131 | V | core |
 | ok_rises_once (0.15 / 0.8 / 1.6 V in) | exactly 1 | 1 / 1 / 1 | 1 / 1 / 1 | 1 / 1 / 1 |  | core |
-| brownout_ready_fall | at most 3 | 2.81 | 2.97 | 2.88 | tck | core, controller in the loop |
-| brownout_ready_err | at most 5.0 | 1.87 | 1.71 | 2.20 | mV | core, controller in the loop |
+| brownout_ready_fall | at most 3 | 2.80 | 2.96 | 2.88 | tck | core, controller in the loop |
+| brownout_ready_err | at most 5.0 | 1.88 | 1.71 | 2.20 | mV | core, controller in the loop |
 | brownout_ready_count | exactly 2 | 2 | 2 | 2 |  | core, controller in the loop |
 | brownout_ready_back | at least 0 | 4.87 | 5.09 | 4.73 | us | core, controller in the loop |
-| model_err_agree | at most 0.03 | 6.2e-03 | 5.9e-03 | 0.0119 | mV | model |
-| model_rise_agree | at most 0.3 | 0.0445 | 0.0722 | 0.0995 | mV | model |
-| model_fall_agree | at most 0.3 | 0.0396 | 0.0709 | 0.0807 | mV | model |
+| model_err_agree | at most 0.03 | 6.4e-03 | 5.9e-03 | 0.0119 | mV | model |
+| model_rise_agree | at most 0.3 | 0.0471 | 0.0691 | 0.0997 | mV | model |
+| model_fall_agree | at most 0.3 | 0.0357 | 0.0682 | 0.0805 | mV | model |
 | model_inl | at most 2.0 | 1.9e-03 | 1.0e-03 | 4.6e-03 | mV | model |
-| ctrl_gate | at most 0 | 0 | 0 | 0 |  | RTL, control path schematic, switches extracted |
-| ctrl_touch | at most 0 | 0 | 0 | 0 | ns | RTL, control path schematic, switches extracted |
-| ctrl_gate_cycles | at least 1900 | 1910 | 1910 | 1910 |  | RTL, control path schematic, switches extracted |
+| ctrl_gate | at most 0 | 0 | 0 | 0 |  | RTL, control path schematic, mux extracted |
+| ctrl_touch | at most 0 | 0 | 0 | 0 | ns | RTL, control path schematic, mux extracted |
+| ctrl_gate_cycles | at least 1900 | 1910 | 1910 | 1910 |  | RTL, control path schematic, mux extracted |
 
 The rows from ok_vddc_ramp on are the project's own: the supply sense's, the brown-out's,
-the model's and the controller's cases (doc/design_review.rst).
+the model's and the controller's cases (doc/design_review.rst); xtalk_tm, the test-mode
+crosstalk, is one too.
 
 - Not met: neg_input_current at fast_hot (349 nA against 10 nA): an off outer NMOS with its
   gate at vss conducts once its terminal is 0.3 V below vss. Its row carries out_of_reach
@@ -118,17 +118,21 @@ the model's and the controller's cases (doc/design_review.rst).
   shunt_after_break (-0.017 ns at fast_hot), output_nmos_hundredth (the output NMOS at a
   hundredth of its width) by model_inl (17.7 mV at fast_hot), ctrl_wake_not_cleared (the wake
   timer not cleared by pd) by ctrl_bench (2060 failures), dec_on3_ignores_s2 (ch3 on at code 7
-  too) by dec_truth (1 output wrong at each corner), and in signoff/beryl_core.toml
-  pair_well_on_tail by LVS. The four faults of signoff/beryl_tap.toml took 288 s.
+  too) by dec_truth (1 output wrong at each corner), in signoff/beryl_core.toml
+  pair_well_on_tail by LVS, and in signoff/beryl_path.toml div_tap_slip (the divider's t2
+  drawn one unit short) by div_match (35.1 to 35.5 mV over its 30 samples). The four faults of
+  signoff/beryl_tap.toml took 257 s.
 - ok_means_path is the largest |out - ain0| while ok is high, from the controller's settle
   time after ok's rise, over a 100 us ramp of vdda from 0 V, at ain0 = 0.15, 0.8 and 1.6 V. ok
   rises at vdda 2.25, 2.36 and 2.09 V (tt, slow_cold, fast_hot) with a low input, where the
   supply detector trips, and at 2.58, 2.65 and 2.47 V with 1.6 V in, where the replica does;
   out holds a 0.8 V input to 1 mV from vdda 1.57, 1.65 and 1.21 V.
-- ctrl_cosim compares all fifteen switch gates with the command of the controller's pins. Its
-  worst delays from the pins to a gate were make 57.1, 68.0 and 50.0 ns and break 4.61, 5.47
-  and 4.68 ns at tt, slow_cold and fast_hot, as in the run on the extracted switch that sized
-  them; the allowances are the worst of those plus 25 %: 85 ns and 7.0 ns.
+- ctrl_cosim compares all fifteen switch gates with the command of the controller's pins. The
+  allowances, 85 ns for a make and 7.0 ns for a break, are the worst delays from the pins to a
+  gate in the run on the extracted switch that sized them (make 68.0 ns, break 5.47 ns) plus
+  25 %. On the drawn mux the worst were make 57.9, 69.0 and 50.8 ns and break 4.80, 5.71 and
+  4.88 ns at tt, slow_cold and fast_hot; the allowances lie 23 % above the worst of them,
+  more than the 21 % by which the crossing corners exceed the three corners' delays.
 - In the brown-out bench ok falls at vdda 2.40, 2.49 and 2.27 V on the way down to 2.0 V, and
   ready falls 2.8 to 3.0 tck later. The row's 3 tck is the controller's two synchroniser stages
   and its register: ready falls at the third clock edge after the edge that ok's fall misses,
@@ -137,12 +141,21 @@ the model's and the controller's cases (doc/design_review.rst).
 - The output NMOS keeps 8 mV of saturation margin at 0.15 V and fast_hot, short of the 30 mV
   aimed for; the kit's Vdsat floors near 0.13 V at 105 C (doc/failures.md). The loop gain there
   is held by the row gain_low.
-- xtalk: the mux's coupling capacitance is an estimate (1 fF from each input line to vin, 3 fF
-  between neighbours); the bench drives the selected channel's neighbour.
+- Crosstalk runs on the extracted mux and divider. xtalk holds ch0 at 0.9 V behind 1 kohm and
+  drives each other input, then each tester pin, in turn; xtalk_tm holds tap 3 through ch8 in
+  test mode, its source the divider (about 18 kohm), and drives each input in turn. The worst
+  aggressor is ain1 in both. In the extraction no capacitor joins two inputs or an input and
+  vin, the tap bus or a tap line (Layout, 'Mux and divider'), so what is left is the switches'
+  own isolation: the T-switch's shunt holds the middle node of an off switch. With the former
+  estimates (1 fF from each input line to vin, 3 fF between neighbours and from ain7 to t1)
+  xtalk read -91.0, -91.0 and -90.9 dB (827a992) and the test-mode case -75.6, -74.9 and
+  -76.3 dB (3ed54df, the same deck run by hand), the worst aggressor ain7. The extraction is
+  capacitance only, with no substrate: coupling through the substrate and the package is not
+  in these figures.
 - Printed by benches that no row judges: top prints each channel's lag term (1.69 mV at tt,
-  1.85 mV at fast_hot, over the 1.5 mV that the plan gave it), the smallest
-  break-before-make gap (52.6 ns at tt, 45.8 ns at fast_hot) and the tap bus's largest level
-  while tm = 0 (0.27 mV at tt).
+  1.84 mV at fast_hot, over the 1.5 mV that the plan gave it), the smallest
+  break-before-make gap (52.4 ns at tt, 45.6 ns at fast_hot) and the tap bus's largest level
+  while tm = 0 (0.028 mV at tt, 0.27 mV with the former estimated coupling).
 - The crossing corners (doc/crossings.md, `make crossings`, 74 runs) meet every row they run;
   they were run before the controller, the model, the drawn switch and the supply detector
   were added, which they do not cover.
@@ -209,8 +222,8 @@ the 62 x 62 um Miller capacitor beside the output stage. The output PMOS sits ab
 capacitor in an n-well of its own inside its own n-tap ring, and the output NMOS inside a
 closed substrate-tie ring, so that the output stage's junction and substrate currents during
 an edge into the pad return through ties of their own and not through the pair's well. The
-bias has its vddc-body PMOS in an n-well of its own. The mux's lines, shifters, decoder and
-divider are not drawn yet and stay schematics with estimated wire loads and coupling.
+bias has its vddc-body PMOS in an n-well of its own. The shifters and the decoder are not
+drawn yet and stay schematics, with beryl_tap's own wire estimates (pd, vbp and out).
 
 ![the drawn OTA (left) and bias (right)](doc/beryl_core.png)
 
@@ -279,18 +292,66 @@ capacitors in its extraction (build/signoff/beryl_path/netlists/beryl_sw.spice),
 of commit 827a992 (SIGNOFF PASS: DRC, LVS with 31 devices and 5 ports, extraction, and sw_bbm
 at least 43.3 ns at fast_hot against 10 ns). b's wiring is held short (the inner gate at the
 right end), since every switch on the vin bus adds it to the bus. Copies that only touch at
-the tie ring break the kit's Cnt.b1 rule at the corners, so the mux stacks them overlapping by
-one ring row (a pitch of the cell's height less 1 um). The switch rows on the extraction
+the tie ring break the kit's Cnt.b1 rule at the corners, so the mux stacks them sharing the
+vdda ring row (a pitch of the cell's height less 1 um); the vss ring rows stay 0.4 um apart,
+because the via row on the MIM capacitor's vss tab lies off that row's middle and two flipped
+copies would put their vias 0.15 um apart (doc/failures.md). The switch rows on the extraction
 against the schematic with its former wire estimates (d336160) at tt: sw_ron 0.891 / 0.891
 kohm, sw_off 1.32 / 1.17 ns, sw_bbm 50.4 / 49.3 ns, shunt_after_break 15.0 / 13.0 ns,
 charge_make 1.64 / 1.62 pC, break_dip 2.44 / 3.25 mV.
+
+### Mux and divider
+
+layout/beryl_mux.py places fifteen copies of the drawn switch (build/gds/beryl_sw.gds) in two
+columns, every other copy flipped about the x axis, so that every channel has the same cell
+and the same lines. The left column holds ch0 to ch7, with ain0..ain7 on Metal2 at the left
+edge; the right column, mirrored so that b faces the left one, holds tap 1 to 4, the tap
+park, ch8 and park, with t1..t4 at the right edge. Between the columns the vin bus and the
+tap bus run on Metal3, each between vss shield lines (vss, vin, vss, tap bus, vss), and every
+b track crosses under the shields to its bus; neighbouring input lines are apart by the vss
+or vdda strap of two mirrored switches. The fifteen commands come down to the bottom edge on
+Metal5 over the middle of the switches, clear of their a and b tracks and MIM plates, and ch8
+takes the tap bus over its own vdda strap. The mux is the switch array with its lines only;
+beryl_dec, one level up in beryl_tap, drives its commands.
+
+layout/beryl_div.py draws the test divider as one row of 44 equal rppd units (5 x 35 um,
+upright, 6 um pitch): the divider's 40 with two dummies at each end, their heads on vss so
+that LVS drops them as shorted. Equal Metal1 links join the units alternately at top and
+bottom, and t1..t4 leave the links after units 3, 13, 22 and 32 by the same stub and via
+pair, on Metal2 to the top edge; tp_lo and tp_hi reach the left edge on Metal2 lines under the
+bottom links, tp_hi on a line of its own back from the far end. A substrate-tie ring (vss, the
+units' body) closes the cell.
+
+![the drawn mux](doc/beryl_mux.png)
+
+![the drawn divider](doc/beryl_div.png)
+
+| cell | size | area | extracted wiring |
+|---|---|---|---|
+| beryl_mux | 182.9 x 268.7 um | 49,173 um2 | 2,526 fF (2,303 fF of it inside the fifteen switches) |
+| beryl_div | 269.0 x 44.0 um | 11,855 um2 | 897 fF (809 fF of it the units' own body nodes, 88 fF of metal) |
+
+Areas and wiring are those that `signoff run signoff/beryl_path.toml` prints (area_um2 and
+wiring_fF) in the CI run of deff646 (SIGNOFF PASS; mux_xtalk at most -162.6 dB at fast_hot,
+the worse case test mode, and div_match at most 0.20 mV). In the mux's extraction vin carries 131 fF, of which 79 fF are
+the ten switches' b wiring, and the tap bus 97 fF, against the schematic's former estimates of
+60 and 25 fF. No capacitor joins any input ain0..ain7 to vin, the tap bus, t1..t4 or another
+input (Magic's smallest in the file is 1 aF); each input's nearest foreign net is a command
+line that crosses above it, at about 0.003 fF. The estimate had put 1 fF from each input to
+vin and 3 fF between neighbours. signoff/beryl_path.toml checks both cells alone with the
+kit's DRC and LVS and holds a row on each: mux_xtalk (the mux alone, ch0 on behind 1 kohm and
+tap 3 on behind 18 kohm, every other input driven in turn) and div_match (the extracted
+divider's tap-ratio error, 30 mismatch samples). Its fault div_tap_slip takes t2 one unit
+short in the drawing (tests/faults/div_tap_slip.patch); div_match reads about 35 mV with it,
+and signoff's LVS refuses it too, since netgen merges the units between two taps and compares
+the merged lengths. layout/rules.py finds no violation in either cell.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | cells/ | one hand-written subcircuit a block; beryl_div.sp is typed out by gen_div.py |
-| layout/ | the core's and the switch's layout scripts on one module of shared drawing steps (draw.py), their PNG scripts, and the own LU.b and wide-metal rule script |
+| layout/ | the core's, the switch's, the mux's and the divider's layout scripts on one module of shared drawing steps (draw.py), their PNG scripts, and the own LU.b and wide-metal rule script |
 | benches/ | ngspice decks, one a figure group; top.sp, inl.sp and model_ramp.sp are typed out by gen_ramps.py |
 | model/ | the behavioural model, its command bench and the long ramp records |
 | rtl/, tb/ | the controller (SystemVerilog), its self-checking bench and its reset test |
@@ -327,8 +388,8 @@ SIGNOFF OPEN means every failure is on signoff/pending.
 | command | what it does |
 |---|---|
 | `make check` | the test command: the project's tests, the layout and its rule script, then `signoff run` on signoff/beryl_core.toml, signoff/beryl_path.toml and signoff/beryl_tap.toml |
-| `make layout` | writes build/gds/beryl_ota.gds, build/gds/beryl_bias.gds and build/gds/beryl_sw.gds |
-| `make rules` | layout/rules.py on the drawn core and switch |
+| `make layout` | writes build/gds/beryl_ota.gds, beryl_bias.gds, beryl_sw.gds, beryl_mux.gds (which places the switch's GDS) and beryl_div.gds |
+| `make rules` | layout/rules.py on the drawn core, switch, mux and divider |
 | `make top` | the whole path at tt with the controller in the loop, then each channel's error as a table (`CORNER=slow_cold` for another corner) |
 | `make ctrl` | the controller's self-checking bench and reset test in Icarus (the bench ctrl_sim through `signoff sim`) |
 | `make ctrl_flow` | the controller through the stock OpenROAD flow, slow and fast corners |

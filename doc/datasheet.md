@@ -120,13 +120,12 @@ within 3 tck of it; ready rises again once vdda is back and the wake timer has r
 
 ## Electrical characteristics
 
-All figures come from the CI run of commit 827a992 (`make check` on a clean clone,
+All figures come from the CI run of commit deff646 (`make check` on a clean clone,
 2026-12-26, `signoff run signoff/beryl_tap.toml`). Typical is tt (3.3 V, 27 C); min and max
 are over tt, slow_cold (ss, 3.0 V, 0 C) and fast_hot (ff, 3.6 V, 105 C). The source says what
 was simulated: extracted (a drawn cell alone, the OTA and bias or the switch, from its
-extracted netlist), core (the whole macro with the extracted OTA, bias and switches, the mux's
-lines, shifters, decoder and divider as schematics with estimated wire loads), schematic (no
-drawn cell), or model.
+extracted netlist), core (the whole macro with the extracted OTA, bias, mux and divider, the
+shifters and decoder as schematics), schematic (no drawn cell), or model.
 
 | parameter | condition | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
@@ -147,17 +146,18 @@ drawn cell), or model.
 | supply current, enabled | 3.3 V, 27 C | | 146.7 | | uA | core |
 | supply current, power-down | 3.6 V, 105 C | | | 0.024 | uA | core |
 | wake-up | pd released to out within 1 mV | 1.15 | 1.30 | 1.41 | us | core |
-| crosstalk from an off channel | 1 MHz, estimated wire coupling | -91.0 | -91.0 | -90.9 | dB | core |
+| crosstalk from an off channel | 1 MHz, ch0 on behind 1 kohm, worst other input or tester pin | -183.9 | -183.9 | -182.6 | dB | core |
+| crosstalk in test mode | 1 MHz, tap 3 on (divider source, about 18 kohm), worst input | -161.5 | -161.5 | -160.5 | dB | core |
 | switch on-resistance | worst of 0.15, 0.9, 1.6 V | 0.80 | 0.89 | 1.53 | kohm | extracted |
 | switch break-before-make gap | turn-on less turn-off delay | 43.3 | 50.4 | 60.2 | ns | extracted |
 | charge drawn at a break | 5 pF node behind 3 kohm | -0.0010 | 0.0049 | 0.0123 | pC | extracted |
 | level shifter delay, rising / falling | vddc to vdda | 0.90 / 3.58 | 1.07 / 3.66 | 1.57 / 4.89 | ns | schematic |
 | shift of an unpowered observed node | vdda at 0 V, 0.9 V behind 100 kohm | 0.0024 | 0.0025 | 0.028 | mV | core |
-| current into a -0.3 V input on an off channel | | 0.30 | 4.55 | 349 | nA | core |
+| current into a -0.3 V input on an off channel | | 0.23 | 4.47 | 349 | nA | core |
 | output error while ok is high | vdda ramped from 0 V in 100 us, 0.15, 0.8 and 1.6 V in, from 1.92 us after ok rises | 0.22 | 0.26 | 0.34 | mV | core |
 | ok while vddc comes up | vdda off, pd high, vddc ramped in 1 us | 0.13 | 0.18 | 0.20 | V | core |
-| ready falling after ok falls | vdda dips to 2.0 V in a reading, 1 us edges | 2.81 | 2.81 | 2.97 | tck | core |
-| error while ready is high in that dip | ain0 at 1.6 V | 1.71 | 1.87 | 2.20 | mV | core |
+| ready falling after ok falls | vdda dips to 2.0 V in a reading, 1 us edges | 2.80 | 2.80 | 2.96 | tck | core |
+| error while ready is high in that dip | ain0 at 1.6 V | 1.71 | 1.88 | 2.20 | mV | core |
 | pd after vddc is lost | fail-safe shifter, to 90 % of vdda | 0.35 | 0.46 | 0.59 | us | schematic |
 | controller setup / hold slack | stock OpenROAD flow, slow and fast corners, 5 % derate, 20 ns | | 14.17 / 0.114 | | ns | flow |
 
@@ -169,14 +169,14 @@ tried met the row (2.12 nA at fast_hot, schematic) but needs the kit's isolated 
 (isolbox), which can be neither checked by LVS nor extracted here, so a switch built on it
 could not be drawn and signed off. After four attempts (doc/attempts/) the row stands as out
 of reach. An integrator who drives an input below vss must allow for this current (349 nA at
--0.3 V and fast_hot, 4.55 nA at tt).
+-0.3 V and fast_hot, 4.47 nA at tt).
 
 ## Characterisation
 
 These figures hold no sign-off row; they come from `make characterise` (review/characterise.py,
 the benches of review/characterise.toml through `signoff sim` at the three corners), which
 writes doc/characterisation.md with every figure and the commit it ran on (827a992,
-2026-12-26).
+2026-12-26, before the mux and the divider were drawn; not run again since).
 Source as above: core is the whole macro with the extracted OTA, bias and switches, extracted
 a drawn cell alone (the OTA and bias, or the switch), schematic no drawn cell.
 
@@ -284,24 +284,23 @@ model with it; no parameter is fitted to that ramp.
 
 | model figure | slow_cold | tt | fast_hot | unit |
 |---|---|---|---|---|
-| model's INL, ch0 triangle (model.inl_mv) | 0.0010 | 0.0019 | 0.0048 | mV |
-| transistors' INL, same ramp | 0.0033 | 0.0028 | 0.0047 | mV |
-| abs(INL_model - INL_transistor) (model.inl_agree_mv) | 0.0022 | 0.0008 | 0.0004 | mV |
-| largest abs(out_model - out_transistor), rising half (model.agree_rise_mv) | 0.072 | 0.045 | 0.100 | mV |
-| largest abs(out_model - out_transistor), falling half (model.agree_fall_mv) | 0.071 | 0.040 | 0.081 | mV |
-| largest abs(e_model - e_transistor) (model.err_agree_mv) | 0.0059 | 0.0062 | 0.0119 | mV |
+| model's INL, ch0 triangle (model.inl_mv) | 0.0010 | 0.0019 | 0.0046 | mV |
+| transistors' INL, same ramp | 0.0032 | 0.0029 | 0.0049 | mV |
+| abs(INL_model - INL_transistor) (model.inl_agree_mv) | 0.0022 | 0.0010 | 0.0003 | mV |
+| largest abs(out_model - out_transistor), rising half (model.agree_rise_mv) | 0.069 | 0.047 | 0.100 | mV |
+| largest abs(out_model - out_transistor), falling half (model.agree_fall_mv) | 0.068 | 0.036 | 0.080 | mV |
+| largest abs(e_model - e_transistor) (model.err_agree_mv) | 0.0059 | 0.0064 | 0.0119 | mV |
 | gain error | 0.0007 | 0.0006 | 0.0005 | % |
 | offset | -0.221 | -0.261 | -0.346 | mV |
 | lag time constant | 35.5 | 33.8 | 35.5 | ns |
-| ramp lag at 76.5 mV/us, model / transistors | 2.718 / 2.725 | 2.587 / 2.591 | 2.716 / 2.720 | mV |
+| ramp lag at 76.5 mV/us, model / transistors | 2.717 / 2.722 | 2.584 / 2.589 | 2.713 / 2.718 | mV |
 | path resistance less the source, worst of the range | 1.56 | 0.90 | 0.80 | kohm |
 | leakage through the path, worst of the range | 0.004 | 0.005 | 0.39 | nA |
 | flicker corner | 20.4 | 18.7 | 15.6 | kHz |
 | noise 10 Hz to 1 MHz, model estimate | 15.0 | 15.8 | 19.0 | uVrms |
 
-These are the model bench's figures in the CI run of commit 827a992 (`signoff run
-signoff/beryl_tap.toml`, the OTA, bias and switches extracted, the rest of the mux
-schematic). The rising and
+These are the model bench's figures in the CI run of commit deff646 (`signoff run
+signoff/beryl_tap.toml`, the OTA, bias and mux extracted). The rising and
 falling halves of the ramp are compared point by point each on its own (rows
 model_rise_agree and model_fall_agree, at most 0.3 mV), so a lag of the wrong size cannot
 cancel between them. The model's 23 levels follow the transistors' static error within 12 uV
