@@ -28,7 +28,10 @@ from one run, `make check` through `.ci/run` on a clean clone of commit deff646
 (2026-12-26, empty HOME): `signoff run signoff/beryl_core.toml` and `signoff run
 signoff/beryl_path.toml`, both SIGNOFF PASS, and `signoff run signoff/beryl_tap.toml`, verdict
 SIGNOFF OPEN (62 of 63 spec items met, the one miss neg_input_current, out of reach and on
-signoff/pending). Each corner is the bench's worst over its channels or cases. FINAL_RUN
+signoff/pending). Each corner is the bench's worst over its channels or cases. The CI run of
+commit 588505f, which starts the longest project benches first, gives guided_op's power-up a
+10 ns largest step and xtalk_tm 10 Gohm shunts (doc/failures.md), and adds these documents,
+printed the same figures (values.csv read row by row) in 1526 s.
 
 The source column says what was simulated. "extracted" is the drawn OTA and bias alone from
 their extracted netlists (loop, slew, offset and inl_dc benches); "extracted switch" is the
@@ -157,21 +160,25 @@ crosstalk, is one too.
   break-before-make gap (52.4 ns at tt, 45.6 ns at fast_hot) and the tap bus's largest level
   while tm = 0 (0.028 mV at tt, 0.27 mV with the former estimated coupling).
 - The crossing corners (doc/crossings.md, `make crossings`, 74 runs) meet every row they run;
-  they were run before the controller, the model, the drawn switch and the supply detector
-  were added, which they do not cover.
-- The five slowest benches, each at its slowest corner, in the CI run of 7c48f71: top 528 s of
-  CPU (slow_cold; the controller in d_cosim with its clock in bursts, 21,244 time points), inl
-  439 s (slow_cold), ctrl_cosim 385 s (tt; the controller with all fifteen switches over 1910
-  cycles), vddc_loss 270 s (slow_cold) and settle 218 s (slow_cold). top and ctrl_cosim print
-  their CPU time (cpu_s); the other three do not, and their figure is the time from their
-  run's command file to its last output in build/signoff/beryl_tap/spec, one ngspice thread
-  each, which for top and ctrl_cosim lies within 0.5 % of the CPU time they print. The same
-  benches took 484, 380, 408, 255 and 182 s in the run of 827a992: the machine's speed moves
-  them by up to a tenth. ctrl_sim, the controller's Icarus bench, runs once with no corner in
+  they were run before the controller, the model, the drawn switch, mux and divider and the
+  supply detector were added, which they do not cover.
+- The five slowest benches, each at its slowest corner, in the CI run of 588505f: top 564 s of
+  CPU (slow_cold; the controller in d_cosim with its clock in bursts, 21,102 time points),
+  ctrl_cosim 481 s (slow_cold; the controller with all fifteen switches over 1910 cycles), inl
+  408 s (tt), vddc_loss 287 s (tt) and settle 179 s (tt). top and ctrl_cosim print their CPU
+  time (cpu_s); the other three do not, and their figure is the time from their run's command
+  file to its last output in build/signoff/beryl_tap/spec, one ngspice thread each, which for
+  top and ctrl_cosim lies within 0.5 % of the CPU time they print. In the run of deff646 the
+  same benches took 630, 446, 532, 292 and 244 s: the machine's load moves them by up to a
+  quarter. xtalk and xtalk_tm take 72 to 87 s a corner since the power-up's step (163 s
+  before), noise 56 s. ctrl_sim, the controller's Icarus bench, runs once with no corner in
   under a second.
-- The whole of CI took 1735 s on a clean clone of 57ee5dd, 1682 s on 7c48f71 and 1625 s on
-  827a992 (`ci time` printed by .ci/run), against 1562 s on d336160 before the switch was
-  drawn; the four faults of beryl_tap took 318 s in the run of 57ee5dd.
+- The whole of CI took 1526 s on a clean clone of 588505f (`ci time` printed by .ci/run): the
+  rows took 1180 s and the four faults of beryl_tap 240 s. The run of deff646, the same
+  benches in the order of the locked and then the project rows and with a 1 ns power-up, took
+  1974 s, past the 30-minute aim, because ctrl_cosim started 1148 s into its 1598 s of rows
+  (doc/failures.md). Before the mux and divider were drawn CI took 1735 s (57ee5dd) and
+  1661 s (3ed54df).
 - Long ramp records (4096 points a channel at three corners, seeded noise) are the model's:
   doc/records.md, worst INL with noise 0.079 mV at fast_hot.
 
@@ -332,7 +339,7 @@ units' body) closes the cell.
 | beryl_div | 269.0 x 44.0 um | 11,855 um2 | 897 fF (809 fF of it the units' own body nodes, 88 fF of metal) |
 
 Areas and wiring are those that `signoff run signoff/beryl_path.toml` prints (area_um2 and
-wiring_fF) in the CI run of deff646 (SIGNOFF PASS; mux_xtalk at most -162.6 dB at fast_hot,
+wiring_fF) in the CI runs of deff646 and 588505f (SIGNOFF PASS; mux_xtalk at most -162.6 dB at fast_hot,
 the worse case test mode, and div_match at most 0.20 mV). In the mux's extraction vin carries 131 fF, of which 79 fF are
 the ten switches' b wiring, and the tap bus 97 fF, against the schematic's former estimates of
 60 and 25 fF. No capacitor joins any input ain0..ain7 to vin, the tap bus, t1..t4 or another
@@ -371,7 +378,7 @@ in $PDK_ROOT/ihp-sg13g2:
 | command | what it installs and runs | time in a clean clone, empty HOME |
 |---|---|---|
 | `make top` | build/venv from requirements.txt (every package pinned with ==: numpy, scipy, matplotlib, pytest, klayout and what they need), the divider and ramp netlists, the drawn core's GDS, then the whole path at tt with the controller in the loop | 442 s (the venv alone 19 s), on commit 3ddd36c |
-| `make check` | the same venv, netlists and GDS, then the tests, the rule script and the three sign-offs | 1735 s through .ci/run, on commit 57ee5dd |
+| `make check` | the same venv, netlists and GDS, then the tests, the rule script and the three sign-offs | 1526 s through .ci/run, on commit 588505f |
 
 Programs the project calls and does not install through pip: signoff, ngspice, iverilog and
 vvp, yosys, openroad (the controller's flow, through signoff), klayout, make, patch, git and
