@@ -175,7 +175,7 @@ figures for them; taps is now read with the controller in the loop.
        run showed the tap bus at up to 1.9 V; a tap park switch now holds it at vss while
        tm = 0.
      - Stretch row xtalk_stretch: -90.9 dB at fast_hot; top prints tapbus_max_mv, 0.30 mV at
-       tt.
+       tt. Since the mux is drawn both run on its extraction, with no estimate (DR24, DR29).
    * - R10
      - The pair's 167 um in 17 fingers cannot be cut into equal common-centroid units.
      - gap
