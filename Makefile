@@ -84,7 +84,7 @@ records: venv netlists layout
 	$(PYTHON) model/records.py build/records --doc doc/records.md
 
 # the datasheet's curves from model, settle and loop runs, outside CI (the layout PNGs are
-# layout/plot_core.py's and layout/plot_sw.py's)
+# layout/plot_core.py's, plot_sw.py's, plot_mux.py's and plot_div.py's)
 plots: venv netlists layout
 	$(PYTHON) doc/plots.py build/plots
 
