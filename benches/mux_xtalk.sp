@@ -13,22 +13,9 @@ vdda vdda 0 {vdd}
 * the ota's input pair on vin
 cvin vin 0 0.3p
 
-* switch commands: channel mode (tm = 0) at first, test mode set by the control block
-von0 on0 0 {vdd}
-von1 on1 0 0
-von2 on2 0 0
-von3 on3 0 0
-von4 on4 0 0
-von5 on5 0 0
-von6 on6 0 0
-von7 on7 0 0
-von8 on8 0 0
-vtap1 tap1 0 0
-vtap2 tap2 0 0
-vtap3 tap3 0 0
-vtap4 tap4 0 0
-vpark park 0 0
-vtmb tmb 0 {vdd}
+* switch commands: channel mode (ch0 on, the tap bus parked) at first, test mode set by the
+* control block
+.include mux_ch0.inc
 
 * inputs at distinct levels behind 1 kohm; the taps behind the divider's source resistance
 * (40 units of ~1.8 kohm, taps after 3, 13, 22 and 32 units: 5.0, 16.0, 18.0 and 11.8 kohm)
@@ -63,7 +50,6 @@ rt4 t4_s t4 11.8k
 set num_threads=1
 let worst_ch = -400
 let worst_tm = -400
-let failed = 0
 * channel mode: ch0 selected, each other input and each tap line the aggressor
 foreach src vain1 vain2 vain3 vain4 vain5 vain6 vain7 vt1 vt2 vt3 vt4
   alter $src acmag = 1
@@ -85,7 +71,8 @@ op
 let vt3 = v(vin)
 echo test mode, vin at dc: $&vt3 V
 if abs(vt3 - 1.10) > 0.01
-  let failed = 1
+  echo mux_xtalk: tap 3 did not reach vin in test mode
+  quit 1
 end
 destroy all
 foreach k 0 1 2 3 4 5 6 7
@@ -98,10 +85,6 @@ foreach k 0 1 2 3 4 5 6 7
   end
   alter vain$k acmag = 0
   destroy all
-end
-if failed > 0
-  echo mux_xtalk: tap 3 did not reach vin in test mode
-  quit 1
 end
 echo xtalk_ch_db = $&worst_ch
 echo xtalk_tm_db = $&worst_tm
