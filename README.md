@@ -174,7 +174,8 @@ crosstalk, is one too.
   before), noise 56 s. ctrl_sim, the controller's Icarus bench, runs once with no corner in
   under a second.
 - The whole of CI took 1526 s on a clean clone of 588505f (`ci time` printed by .ci/run): the
-  rows took 1180 s and the four faults of beryl_tap 240 s. The run of deff646, the same
+  rows took 1180 s and the four faults of beryl_tap 240 s. On c3db7fd, whose mux_xtalk deck
+  takes its switch commands from mux_ch0.inc, it took 1440 s with the same figures. The run of deff646, the same
   benches in the order of the locked and then the project rows and with a 1 ns power-up, took
   1974 s, past the 30-minute aim, because ctrl_cosim started 1148 s into its 1598 s of rows
   (doc/failures.md). Before the mux and divider were drawn CI took 1735 s (57ee5dd) and
