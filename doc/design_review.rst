@@ -493,3 +493,9 @@ run of commit 827a992 (README, 'Results') unless the entry names another run.
        review/crossings.toml, before the switch was drawn). brownout, ok_vddc_ramp,
        ok_before_vdda and wakeup stay met; ok's rise and fall with a low input at three corners
        are in doc/characterisation.md (char_ok).
+   * - DR39
+     - The datasheet claimed ok falls in a vdda dip before out leaves its input; omitted out's
+       step below vss entering power-down, ok's 20 fF load, ready's one-edge lag after a request.
+     - minor
+     - Reworded in place.
+     - Documents only; no row.

@@ -194,7 +194,7 @@ unit, 2 uA, through one device with its gate on the selected input, at 16 times 
 current per square so that it starves before the pair does) sends its current to beryl_bias.
 There a diode and a 1:1 copy set it against 70 % of its nominal value taken from the bench
 current, on a small node of its own; once the replica falls short, an NMOS follower from vddc
-pulls ok low within nanoseconds, so that ok falls in a vdda dip before out leaves its input.
+pulls ok low within nanoseconds.
 ok rises only while the bench current is present and the replica is biased, so it stays low
 while vdda is too low for the selected input, and it is 0 in power-down.
 
@@ -257,8 +257,9 @@ extract`); sense carries 15 fF of wiring in the two cells. nokb has a 5 x 5 um M
 (38 fF) to vddc beside the vddc well, with its Metal5 plate on vddc facing the circuit below,
 so that ok stays low while vddc comes up before vdda. Row ok_rises_once (okramp) holds ok
 to exactly one rise on a 100 us vdda ramp at each of three inputs, and row ok_vddc_ramp holds
-ok's peak while vddc comes up with vdda off to 0.3 vddc (0.204 V at worst, slow_cold; about
-1.1 V without the capacitor), both met at every corner in the CI run of 827a992.
+ok's peak while vddc comes up with vdda off and 20 fF on ok to 0.3 vddc (0.204 V at worst,
+slow_cold; about 1.1 V without the capacitor; a lighter load on ok leaves a higher peak), both
+met at every corner in the CI run of 827a992.
 
 The extraction is capacitance only (parasitics = "c"). No wire, well or substrate resistance
 is extracted, so no bench can show coupling through the wells or the substrate. The separate

@@ -21,7 +21,7 @@ stays near saturation at 0.15 V and 105 C.
 |---|---|---|---|
 | ain0..ain7 | in | 0.15-1.6 V | observed nodes, 1 kohm source or less |
 | tp_hi, tp_lo | in | 0-2.1 V | test divider ends; the tester forces 2.0 V and 0 V and senses both |
-| out | out | 0.15-1.6 V | to the pad, 10 pF (30 pF allowed); high impedance in power-down |
+| out | out | 0.15-1.6 V | to the pad, 10 pF (30 pF allowed); high impedance in power-down, stepped below vss on entering it (Power sequencing) |
 | ibias | in | 10 uA | bench current, sunk into the macro |
 | ok | out | vddc | vdda is above the supply detector's trip and the buffer is biased at the selected input; 0 in power-down |
 | sel0..sel2 | in | vddc | channel select; in test mode sel1..sel0 pick the tap |
@@ -83,16 +83,18 @@ What this means at the pins:
 | vdda | 3.6 V | the specification's highest supply; gates of the buffer and switch drivers see up to vdda, above the kit's 3.3 V figure, which the kit's models and the sign-off corners cover to 3.6 V and no further |
 | vddc | 3.6 V | the shifters' and the fail-safe shifter's inputs are sg13_hv gates between vddc and vss |
 | ain0..ain7, tp_hi, tp_lo | vss - 0.3 V to vdda | below vss an off channel's outer NMOS conducts (349 nA at -0.3 V, fast_hot, row neg_input_current, not met); an input at 0.9 V with vdda at 0 V or open is covered by the unpowered rows; an input above vdda was not simulated |
-| out | vss to vdda | the output stage's drains; out is driven by the buffer |
+| out | vss to vdda | the output stage's drains; out is driven by the buffer; the macro itself takes out below vss for a while on entering power-down |
 | ibias | sink 10 uA, at most vdda | the bias's mirror input |
 
 ## Operation
 
-A request is a new value of req_sel, req_tm, req_en or req_pd. The controller clears ready and
-takes en low at once, holds en low for 4 tck (80 ns), then moves sel, tm and pd, raises en
-again one tck later and starts its settle timer of 96 tck (1.92 us). ready rises when the
-settle timer has run out and the wake timer has too. Each switch also turns off faster than
-it turns on (sw_bbm), so no two inputs are ever connected.
+A request is a new value of req_sel, req_tm, req_en or req_pd. On the first clk edge that sees
+a new request the controller clears ready and takes en low. ready still reads 1 at that edge,
+so a core ignores ready on the first edge after it changes req_*. The controller holds en low
+for 4 tck (80 ns), then moves sel, tm and pd, raises en again one tck later and starts its
+settle timer of 96 tck (1.92 us). ready rises when the settle timer has run out and the wake
+timer has too. Each switch also turns off faster than it turns on (sw_bbm), so no two inputs
+are ever connected.
 
 The wake timer (256 tck, 5.12 us) counts only while pd = 0 and the synchronised ok = 1, and it
 is cleared whenever pd = 1 or ok = 0. ok is 0 in power-down, so every wake restarts the count.
@@ -110,13 +112,16 @@ holds the tap bus at vss. The divider carries no vdda current.
 The macro is off whenever the core cannot command it. Without vddc the fail-safe shifter gives
 pd = 1 whatever it held before, and pd overrides en, sel and tm in the decoder; the controller
 resets to pd = 1, en = 0. In power-down the bench current is shunted to vss inside the bias,
-every gate is pulled to the rail that turns its device off, and out is high impedance. With
-vdda off, no observed node is loaded, clamped or tied to another, because the outer switch
-devices' well and gate follow the higher of vdda and their input. vdda and vddc may come up in
-either order; ok rises only once vdda is above a supply detector's trip and high enough for
-the selected input, and stays below 0.21 V while vddc comes up with vdda off. In a vdda dip ok
-falls before out leaves its input (at 2.27 to 2.49 V of vdda with a 1.6 V input) and ready falls
-within 3 tck of it; ready rises again once vdda is back and the wake timer has run out.
+every gate is pulled to the rail that turns its device off, and out is high impedance. On
+entering power-down the Miller capacitor steps out down, so a floating pad can rest below vss
+until leakage or the tester restores it. With vdda off, no observed node is loaded, clamped or
+tied to another, because the outer switch devices' well and gate follow the higher of vdda and
+their input. vdda and vddc may come up in either order; ok rises only once vdda is above a
+supply detector's trip and high enough for the selected input, and stays below 0.21 V with
+20 fF on ok while vddc comes up with vdda off; a lighter load leaves a higher peak. In a vdda dip
+out starts to leave its input while vdda is still falling, before ok falls; ok falls at 2.27 to
+2.49 V of vdda with a 1.6 V input, and ready falls within 3 tck of it; ready rises again once
+vdda is back and the wake timer has run out.
 
 ## Electrical characteristics
 
@@ -155,9 +160,9 @@ shifters and decoder as schematics), schematic (no drawn cell), or model.
 | shift of an unpowered observed node | vdda at 0 V, 0.9 V behind 100 kohm | 0.0024 | 0.0025 | 0.028 | mV | core |
 | current into a -0.3 V input on an off channel | | 0.23 | 4.47 | 349 | nA | core |
 | output error while ok is high | vdda ramped from 0 V in 100 us, 0.15, 0.8 and 1.6 V in, from 1.92 us after ok rises | 0.22 | 0.26 | 0.34 | mV | core |
-| ok while vddc comes up | vdda off, pd high, vddc ramped in 1 us | 0.13 | 0.18 | 0.20 | V | core |
+| ok while vddc comes up | vdda off, pd high, vddc ramped in 1 us, 20 fF on ok (a lighter load leaves a higher peak) | 0.13 | 0.18 | 0.20 | V | core |
 | ready falling after ok falls | vdda dips to 2.0 V in a reading, 1 us edges | 2.80 | 2.80 | 2.96 | tck | core |
-| error while ready is high in that dip | ain0 at 1.6 V | 1.71 | 1.88 | 2.20 | mV | core |
+| error while ready is high in that dip | ain0 at 1.6 V, against the ain0 pin; the supply edge also moves the pin through the source resistance, so the error against the observed node is larger | 1.71 | 1.88 | 2.20 | mV | core |
 | pd after vddc is lost | fail-safe shifter, to 90 % of vdda | 0.35 | 0.46 | 0.59 | us | schematic |
 | controller setup / hold slack | stock OpenROAD flow, slow and fast corners, 5 % derate, 20 ns | | 14.17 / 0.114 | | ns | flow |
 
@@ -218,14 +223,13 @@ output follows but the 2 mV INL is not claimed.
 
 ok's vdda threshold has two parts. A supply detector keeps ok low until vdda passes 2.24 V
 (2.09 to 2.36 V over the three corners) whatever the input, and lets it fall again at 1.97 V
-(1.82 to 2.06 V), about 0.25 V of hysteresis; the replica of the input side, which carries
-the input pair's headroom with a margin, sets a higher threshold for a high input: with the
-input at 1.6 V ok falls at 2.44 to 2.62 V of vdda and rises about 30 mV higher. So ok falls in
-a vdda dip before out leaves its input (brown-out rows), and on a 100 us vdda ramp from 0 V,
-from the controller's settle time after ok rises, out is within 0.35 mV of a 0.15, 0.8 or
-1.6 V input at every corner (row ok_means_path). The detector trips above the supply at which
-the buffer holds a 0.8 V input to 1 mV (1.21 to 1.65 V in okramp) and at least 0.6 V below
-3.0 V. The electrical rows hold from 3.0 V.
+(1.82 to 2.06 V), about 0.25 V of hysteresis; the replica of the input side, which carries the
+input pair's headroom with a margin, sets a higher threshold for a high input: with the input
+at 1.6 V ok falls at 2.44 to 2.62 V of vdda and rises about 30 mV higher. On a 100 us vdda ramp
+from 0 V, from the controller's settle time after ok rises, out is within 0.35 mV of a 0.15,
+0.8 or 1.6 V input at every corner (row ok_means_path). The detector trips above the supply at
+which the buffer holds a 0.8 V input to 1 mV (1.21 to 1.65 V in okramp) and at least 0.6 V
+below 3.0 V. The electrical rows hold from 3.0 V.
 
 ### Make charge
 
