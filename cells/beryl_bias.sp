@@ -54,9 +54,9 @@ xmdn2 det nb ndh vss sg13_hv_nmos w=0.5u l=2u ng=1
 xmdh ndh nokb vss vss sg13_hv_nmos w=1u l=0.6u ng=1
 
 * nokb rides up with vddc while vddc comes up with vdda off: with 20 fF on ok, 38 fF keeps ok
-* at 0.20 V or less at every corner (a lighter load on ok leaves a higher peak), where the
-* 80 nA pull-ups alone let it pulse to vddc for ~0.4 us; a 20 fF capacitor here left 0.26 V at
-* tt, and more than 38 fF hardly helps; ok rises ~80 ns later at wake-up
+* at 0.20 V or less at every corner, where the 80 nA pull-ups alone let it pulse to vddc for
+* ~0.4 us; a 20 fF capacitor here left 0.26 V at tt, and more than 38 fF hardly helps; ok
+* rises ~80 ns later at wake-up
 xcnv nokb vddc cap_cmim w=5u l=5u
 
 * vddc inverter

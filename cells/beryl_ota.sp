@@ -38,8 +38,7 @@ xcc nz out cap_cmim w=62u l=62u
 xmrt rtail vbp vdda vdda sg13_hv_pmos w=5u l=1u ng=1
 * 16x the pair's current per square: it needs ~0.25 V more than the pair's vsg, so with a
 * 1.6 V input ok rises at vdda 2.58 V at tt on a slow ramp (2.65 slow_cold, 2.47 fast_hot),
-* 0.35 V below 3.0 V at slow_cold, and falls at 2.41 V on a 1 V/us dip (2.50, 2.28); in such
-* a dip out starts to leave its input while vdda is still falling, before ok falls
+* 0.35 V below 3.0 V at slow_cold, and falls at 2.41 V on a 1 V/us dip (2.50, 2.28)
 xmri sense inp rtail vdda sg13_hv_pmos w=3.5u l=2u ng=1
 
 * power-down

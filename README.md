@@ -258,8 +258,8 @@ extract`); sense carries 15 fF of wiring in the two cells. nokb has a 5 x 5 um M
 so that ok stays low while vddc comes up before vdda. Row ok_rises_once (okramp) holds ok
 to exactly one rise on a 100 us vdda ramp at each of three inputs, and row ok_vddc_ramp holds
 ok's peak while vddc comes up with vdda off and 20 fF on ok to 0.3 vddc (0.204 V at worst,
-slow_cold; about 1.1 V without the capacitor; a lighter load on ok leaves a higher peak), both
-met at every corner in the CI run of 827a992.
+slow_cold; about 1.1 V without the capacitor), both met at every corner in the CI run of
+827a992.
 
 The extraction is capacitance only (parasitics = "c"). No wire, well or substrate resistance
 is extracted, so no bench can show coupling through the wells or the substrate. The separate

@@ -21,7 +21,7 @@ stays near saturation at 0.15 V and 105 C.
 |---|---|---|---|
 | ain0..ain7 | in | 0.15-1.6 V | observed nodes, 1 kohm source or less |
 | tp_hi, tp_lo | in | 0-2.1 V | test divider ends; the tester forces 2.0 V and 0 V and senses both |
-| out | out | 0.15-1.6 V | to the pad, 10 pF (30 pF allowed); high impedance in power-down, stepped below vss on entering it (Power sequencing) |
+| out | out | 0.15-1.6 V | to the pad, 10 pF (30 pF allowed); high impedance in power-down |
 | ibias | in | 10 uA | bench current, sunk into the macro |
 | ok | out | vddc | vdda is above the supply detector's trip and the buffer is biased at the selected input; 0 in power-down |
 | sel0..sel2 | in | vddc | channel select; in test mode sel1..sel0 pick the tap |
@@ -160,7 +160,7 @@ shifters and decoder as schematics), schematic (no drawn cell), or model.
 | shift of an unpowered observed node | vdda at 0 V, 0.9 V behind 100 kohm | 0.0024 | 0.0025 | 0.028 | mV | core |
 | current into a -0.3 V input on an off channel | | 0.23 | 4.47 | 349 | nA | core |
 | output error while ok is high | vdda ramped from 0 V in 100 us, 0.15, 0.8 and 1.6 V in, from 1.92 us after ok rises | 0.22 | 0.26 | 0.34 | mV | core |
-| ok while vddc comes up | vdda off, pd high, vddc ramped in 1 us, 20 fF on ok (a lighter load leaves a higher peak) | 0.13 | 0.18 | 0.20 | V | core |
+| ok while vddc comes up | vdda off, pd high, vddc ramped in 1 us, 20 fF on ok | 0.13 | 0.18 | 0.20 | V | core |
 | ready falling after ok falls | vdda dips to 2.0 V in a reading, 1 us edges | 2.80 | 2.80 | 2.96 | tck | core |
 | error while ready is high in that dip | ain0 at 1.6 V, against the ain0 pin; the supply edge also moves the pin through the source resistance, so the error against the observed node is larger | 1.71 | 1.88 | 2.20 | mV | core |
 | pd after vddc is lost | fail-safe shifter, to 90 % of vdda | 0.35 | 0.46 | 0.59 | us | schematic |
